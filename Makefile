@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------
+# Makefile    netlists, tests and runs of the Dorcal modulator
+# ------------------------------------------------------------------------------
+
+export PDK := ihp-sg13g2
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist \
+            --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: netlists test typical clean
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+test: netlists
+	python3 -m pytest -q tests
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	signoff run signoff/dorcal.toml
+
+typical: netlists
+	signoff sim signoff/dorcal.toml modulator --corner tt --samples 0

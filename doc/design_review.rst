@@ -1,0 +1,167 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    findings of the plan's review and their cover
+.. ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was read by reviewers who had only the specification and the plan, and
+who worked concrete cases through it by hand and with the plan's state
+equations. A second review of the revised plan added four cases (C1 to C4). The
+table below gives each finding's failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A cover that names a part
+not yet built stands in ``signoff/pending`` until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The resonator branch of integrator 1 was missing from its budgets; at
+       the first plan's states Cg is 3.65 pF and 0.1 % settling takes 41 ns.
+     - Serious
+     - Input feedforward cuts the resonator states to a third, so Cg is
+       0.8 pF and beta about 0.27 with Cg counted.
+     - ``int1_settling`` and the settling bench; ``ota_loop`` runs OTA 1 with
+       Cg on its summing node.
+   * - R2
+     - Thermal noise referred to the input at unity gain; integrator 2 and
+       OTA 1 have larger referral gains.
+     - Serious
+     - Each source is budgeted with its own gain (section 6 of the plan).
+     - The model's noise budget, printed per source. Not built yet.
+   * - R3
+     - Finite gain or settling of integrator 2 detunes the resonator; 3 % of
+       g c moves the notch to 3.88 MHz.
+     - Serious
+     - 0.3 % budget for g c. Capacitor ratios give g c = 1.9991 as drawn.
+       OTA 2 gain and settling get their own rows.
+     - ``int2_settling`` (project row, 26 ns) and ``ota_dc_gain``; the model
+       takes the measured g c once it is built.
+   * - R4
+     - A paired estimate makes the fine steps of the calibration search
+       coin flips.
+     - Serious
+     - The search works on the band's second-moment matrix over the whole
+       record.
+     - Model rows over seeds and the logic bench. Not built yet.
+   * - R5
+     - An exact 4 MHz carrier hides DAC errors and makes bits 0 and 1
+       collinear.
+     - Serious
+     - Dither while calibrating; the model's tone set includes one within
+       2 kHz of 4 MHz.
+     - Model rows. Not built yet. The dither capacitors are built in
+       integrator 3 and held off.
+   * - R6
+     - Without a reset every OTA starts open loop and the first latch gives an
+       end code.
+     - Serious
+     - RST shorts every integrating capacitor and returns the summing nodes
+       to VCMI; the feedforward capacitor is disconnected from the input and
+       discharged; the comparators' SR latches are forced to mid code; the
+       CMFB capacitors are preset.
+     - ``overload_typ``, ``overload`` and ``overload_mismatch``; the bench
+       holds reset for 34 clocks.
+   * - R7
+     - The latch decides while phase-1 switches move y through the d path.
+     - Moderate
+     - LATCH rises as PH2E falls, before any phase-1 switch closes.
+     - ``tone`` and ``overload`` rows.
+   * - R8
+     - OTA 1's phase margin was checked in one phase only.
+     - Moderate
+     - The ``ota_loop`` bench runs each stage in both phases with its own
+       network and load.
+     - ``ota_phase_margin``, ``ota_cm_phase_margin``.
+   * - R9
+     - A DAC twice the intended size gives a = 2b and an unstable loop.
+     - Moderate
+     - The LSB is two half units a side; the array is 0.6 pF a side.
+     - The dac bench prints the DAC's full-scale charge against the input
+       branch; ``tone_typ``.
+   * - R10
+     - The whole-modulator transient takes 13 to 26 minutes a run.
+     - Moderate
+     - Delays in the clock generator are RC ramps, the modulator deck saves
+       only the codes and supply currents, and a 20-clock run is timed before
+       the long runs.
+     - The recorded run times in the datasheet.
+   * - R11
+     - Systematic wiring capacitance of the drawn DAC uses up the 1 % budget.
+     - Moderate
+     - Identical leads and dummies; each bit's signed error is printed.
+     - ``dac_weight_error`` on the extracted array. The array is not drawn
+       yet; the row holds the schematic meanwhile.
+   * - R12
+     - Weights cannot be identified for small inputs or an exact carrier.
+     - Serious
+     - Dither raised in steps until the condition number is below 10.
+     - Model cases at no input, -20 dBFS and an exact carrier. Not built yet.
+   * - R13
+     - The search grid and an ill-conditioned matrix lose more than 1.5 dB.
+     - Serious
+     - Search down to 1/2048 LSB with repeated sweeps; the model also solves
+       the matrix exactly.
+     - ``model_sndr_loss``. Not built yet.
+   * - R14
+     - The plan's GBW leaves integrator 1 unsettled at the end of phase 1.
+     - Moderate
+     - PH1D 3 ns into phase 1; OTA 1 at 230 MHz and OTAs 2 and 3 at 170 MHz.
+     - The settling bench with its project rows at 24 ns and 26 ns.
+   * - R15
+     - The model's run time in plain Python.
+     - Moderate
+     - Tones and seeds batched along one numpy axis.
+     - The model bench's recorded time. Not built yet.
+   * - R16
+     - RSTN released between the start of phase 1 and PH1D integrates the
+       input against the reset code.
+     - Moderate
+     - A flip-flop in the clock generator releases RST on the rising clock
+       edge that starts phase 2.
+     - ``overload`` rows.
+   * - C1
+     - Calibration dither drives the integrators past their range. A run of
+       the plan's state equations with one level of random dither (20,000
+       clocks) gave x2 at 5 levels with no input and 7.7 levels at -3 dBFS,
+       against 4 at -3 dBFS without dither.
+     - Serious
+     - Still open. The dither steps and the swing budget with dither on must
+       be set together with the model, which takes the OTAs' measured output
+       range.
+     - Listed in ``signoff/pending`` (``dither_swing``).
+   * - C2
+     - Dither chosen on a pre-record freezes wrong weights when the input
+       level changes.
+     - Serious
+     - The engine checks the condition number on the calibration record
+       itself and records again with more dither when it is 10 or more.
+     - A model case whose input level changes between records. Not built yet.
+   * - C3
+     - Only the mid comparator's offset was to be measured; the outer ones,
+       whose references sit at 0.125 V and 0.475 V, are worse.
+     - Moderate
+     - The input pairs are INP/REFP and INN/REFN, each with its own tail. The
+       quantizer bench measures the lowest, mid and highest comparators at
+       their own taps, and the row holds every one of them.
+     - ``quantizer_offset``.
+   * - C4
+     - No clock edge was defined for the codes and the dither sign between
+       the modulator and the engine.
+     - Moderate
+     - Phase 1 runs while CLK is low and phase 2 while it is high. The codes
+       change shortly after CLK falls and are captured on the rising CLK
+       edge, on which DSIGN is also launched. The modulator bench measures
+       the code delay after the falling edge.
+     - ``code_delay`` (project row); the engine's port delays come with the
+       flow. Not built yet.

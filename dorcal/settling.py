@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------------------
+# settling.py    settling times of integrators 1 and 2
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+from dorcal import measure
+
+STEP = 5        # the packet comes at the fifth PH1D after reset
+
+
+def first_phase(time, phase, after, level, count=1):
+    rises = measure.crossings(time, phase, level, rising=True)
+    rises = rises[rises > after][count - 1:]
+    if rises.size == 0:
+        raise measure.MeasureError("no phase edge after reset")
+    falls = measure.crossings(time, phase, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise measure.MeasureError("phase never ends")
+    return rises[0], falls[0]
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    level = float(os.environ.get("SIGNOFF_VDDD", "1.2")) / 2
+    release = 0.405e-6
+
+    # integrator 1 from PH1D
+    # The final value is read as PH1E starts to fall, before the sampling
+    # switches of integrators 2 and 3 open and kick x1.
+    time, vectors = measure.read_wrdata(work / "settling1.dat", ["x1", "ph1d", "ph1e"])
+    start, _ = first_phase(time, vectors["ph1d"], release, level, STEP)
+    _, stop = first_phase(time, vectors["ph1e"], release, 1.8 * level, STEP)
+    int1 = measure.settle_time(time, vectors["x1"], start, stop)
+
+    # integrator 2 from the start of phase 2
+    time, vectors = measure.read_wrdata(work / "settling2.dat", ["x2", "ph1d", "ph2", "ph2e"])
+    transfer, _ = first_phase(time, vectors["ph1d"], release, level, STEP)
+    start, _ = first_phase(time, vectors["ph2"], transfer, level)
+    _, stop = first_phase(time, vectors["ph2e"], transfer, 1.8 * level)
+    int2 = measure.settle_time(time, vectors["x2"], start, stop)
+
+    print(f"settle_ns = {int1 * 1e9:.4g}")
+    print(f"int2_settle_ns = {int2 * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
