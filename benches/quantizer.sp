@@ -110,13 +110,12 @@ let last = length(time) - 1
 let offset_low_mv  = 1000*v(xsearch_low.state)[last]
 let offset_mid_mv  = 1000*v(xsearch_mid.state)[last]
 let offset_high_mv = 1000*v(xsearch_high.state)[last]
+* The row takes one value a sample: the lowest comparator, whose references
+* are furthest apart and whose sigma is the largest. The mid and highest
+* comparators have rows of their own.
 let offset_mv = offset_low_mv
 print offset_mv
-let offset_mv = offset_mid_mv
-print offset_mv
-let offset_mv = offset_high_mv
-print offset_mv
-print offset_low_mv offset_mid_mv offset_high_mv
+print offset_mid_mv offset_high_mv
 
 * Delay from LATCH to Q at half supply, 1 mV above the threshold. Time below
 * half supply is counted on a 10 ps grid from 1 ns before the edge. The edge

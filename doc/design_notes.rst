@@ -47,6 +47,14 @@ and references from zero, which also exercises the bias cell's start-up.
 2 Integrators
 =============
 
+With a packet of 9.6 levels, integrator 1 settles within 0.1 % of its own final
+value 13.3, 19.7, 15.4 and 8.6 ns after PH1D at tt, ss_hot, ss_cold and ff_cold,
+against the specification's 28 ns and the plan's 24 ns. Integrator 2, with a
+packet of 4 levels, takes 18.4, 29.1, 20.7 and 12.5 ns against the plan's 26 ns;
+the last 0.3 % at ss_hot is a slow tail of OTA 2, and that row stands in
+``signoff/pending``. The figures are from the settling bench of the whole
+sign-off run.
+
 2.1 Reset that fought the OTA
 -----------------------------
 
@@ -74,3 +82,117 @@ the fifth PH1D after reset, after four quiet clocks (codes 8 and 7, no input),
 as it would in running operation. The final value is read as PH1E (PH2E for
 integrator 2) starts to fall, because the sampling switches of the next stage
 then open and kick the output by about 0.5 mV.
+
+3 OTAs
+======
+
+3.1 Operating points by gmin stepping
+-------------------------------------
+
+The loop-gain bench first held each summing node with 1e11 ohm; the input
+pairs' gate leakage then pushed the inputs to 0.75 V. The bias resistors are
+now 100 Mohm and 10 Gohm. Each operating point still took about 1,000
+iterations, so the bench keeps one OTA instance for each stage and phase, with
+both the differential and the common-mode probes on it.
+
+3.2 Common-mode loop
+--------------------
+
+The CMFB first forced its control node to the bias ``vbn`` during reset, which
+opened the common-mode loop and sent the outputs to a rail. Reset now ties the
+control node to the output common mode through two switches. The common-mode
+phase margin was 52 degrees because the output common mode coupled into
+``vbn``; the output stage now has its own reference ``vbs`` with decoupling.
+
+3.3 Hold-phase margin
+---------------------
+
+With Cf alone on the summing node the feedback factor nears 0.9 and the margin
+was 53 degrees. A nulling resistor in series with the Miller capacitor and an
+L = 0.2 um second stage raised it to 66 degrees or more at every corner.
+
+3.4 Flicker noise
+-----------------
+
+Flicker noise was dominated by the current sources. They moved to longer
+channels (fold sinks L = 2 um, top sources L = 1 um) at lower cascode current,
+which leaves the input pair dominant with a corner near 370 kHz at tt (a .noise
+run of OTA 1 alone, outside the benches).
+
+4 Quantizer
+===========
+
+4.1 Hysteresis
+--------------
+
+The first SR latch loaded OX and OY differently depending on Q, so an input
+20 mV past the threshold kept the old decision. OX and OY now drive equal
+o21ai loads.
+
+4.2 Offset
+----------
+
+Early cuts had an offset sigma of 10 to 19 mV (16 to 20 mismatch samples):
+the tails' and resets' timing and the latch dominated, because integration
+lasted about 50 ps and the gain before the latch was below one. Pairing INP
+with REFP and INN with REFN, each with its own tail, made tail mismatch common
+to both sides. Narrow tails, 3 um2 input devices and a reset of DX and DY
+released two gate delays after the tails gave 7.3 mV over 120 values of 40
+samples at 1.08 V. A double-tail latch (20 to 50 mV) and series switches at the
+drains (10 to 16 mV) were dropped.
+
+4.3 Kickback
+------------
+
+The tail nodes swing about 0.5 V at the latch edge and kicked the end
+comparators' thresholds by 8 to 25 mV. Dummy PMOS on the input gates, driven by
+CLKB and sized half the input devices, bring this within 2 mV in the quantizer
+bench. In the whole flash the 15 comparators kick INP and INN together; with an
+OTA-like drive (500 ohm, 1 pF) the lowest comparator moved by 1.4 to 15 mV over
+the corners (scratch runs of spice/quantizer.sp alone). This stays open until
+the whole-modulator runs show it with OTA 3.
+
+4.4 Decision time
+-----------------
+
+At 1.08 V and -40 C the decision takes 1.74 ns at 1 mV against the plan's
+1.5 ns, because Vtn + Vtp is nearly the supply. The encoder adds 0.80 ns, so
+the pair takes about 2.5 ns of the 7 ns between the latch and PH1D there.
+
+5 DAC and bias
+==============
+
+5.1 DAC driver size
+-------------------
+
+The first drivers (and2 and a21o cells) gave 236 devices. Each NMOS gate is
+the complement of the opposite side's PMOS gate, so the drivers now share
+them, which halved the bench time.
+
+5.2 Bias supply rejection and start-up
+--------------------------------------
+
+Plain mirrors moved the bias current by 3.5 to 4.9 % for a 5 % supply drop,
+which delayed the 100 us ramp's start to about 7 us. NMOS cascodes fixed it. A
+start-up that sensed ``vn`` then missed a second near-zero state with the
+cascode bias low (1.04 us at ss_cold); it now senses ``vc``. In the first
+whole-modulator runs the transient stopped at ``vp`` (timestep too small) just
+after reset, where the supply current steps; 1 pF from ``vp`` to VDD and from
+``vn`` to VSS now hold both gates.
+
+6 Whole-modulator run time
+==========================
+
+The whole loop is 1,401 transistors, 818 of them in the flash. With gear
+integration and a relative tolerance of 1e-3, scratch runs of the whole
+modulator at tt took about 10 Newton iterations a time point and 20 to 34 s a
+clock (up to 12 ngspice runs sharing the 8 cores), and they stopped two clocks
+after reset with a too-small time step at the bias cell's ``vp``, with and
+without 1 pF on ``vp`` and ``vn``. Trapezoidal integration without the
+capacitors stopped there too. Trapezoidal integration with them ran through:
+with 6 reset clocks and 12 counted clocks it gave the codes
+9 10 5 4 10 11 6 4 9 10 6 4 10, the 4 MHz tone at about -6 dBFS, in 504 s. At that speed a 434-clock run takes over an hour, against the
+plan's 12 minutes, so the bench stops at that limit in CI and the modulator's
+rows stand in ``signoff/pending``. Fewer devices in the flash (shared clock
+inverters, a leaner SR latch) and fewer edges in the clock generator are the
+next steps.

@@ -94,8 +94,10 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Moderate
      - Delays in the clock generator are RC ramps, the modulator deck saves
        only the codes and supply currents, and a 20-clock run is timed before
-       the long runs.
-     - The recorded run times in the datasheet.
+       the long runs. The finding held and is worse than estimated: about
+       two hours a run on one core (design notes, section 6).
+     - Still open. The modulator bench prints its run time; its rows stand in
+       ``signoff/pending``.
    * - R11
      - Systematic wiring capacitance of the drawn DAC uses up the 1 % budget.
      - Moderate
@@ -163,5 +165,6 @@ not yet built stands in ``signoff/pending`` until that part exists.
        change shortly after CLK falls and are captured on the rising CLK
        edge, on which DSIGN is also launched. The modulator bench measures
        the code delay after the falling edge.
-     - ``code_delay`` (project row); the engine's port delays come with the
-       flow. Not built yet.
+     - ``code_delay`` (project row, read from the whole-modulator run, which
+       times out in CI); the engine's port delays come with the flow, which is
+       not built yet.

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from dorcal import measure
 
-STEP = 5        # the packet comes at the fifth PH1D after reset
+STEP = 5              # the packet comes at the fifth PH1D after reset
+EDGE_GUARD = 0.5e-9   # the end of a phase kicks the output
 
 
 def first_phase(time, phase, after, level, count=1):
@@ -28,18 +29,20 @@ def main():
     release = 0.405e-6
 
     # integrator 1 from PH1D
-    # The final value is read as PH1E starts to fall, before the sampling
-    # switches of integrators 2 and 3 open and kick x1.
+    # The final value is read 0.5 ns before PH1E falls through half supply,
+    # before the edge and the sampling switches of integrators 2 and 3 kick x1.
     time, vectors = measure.read_wrdata(work / "settling1.dat", ["x1", "ph1d", "ph1e"])
     start, _ = first_phase(time, vectors["ph1d"], release, level, STEP)
-    _, stop = first_phase(time, vectors["ph1e"], release, 1.8 * level, STEP)
+    _, stop = first_phase(time, vectors["ph1e"], release, level, STEP)
+    stop -= EDGE_GUARD
     int1 = measure.settle_time(time, vectors["x1"], start, stop)
 
     # integrator 2 from the start of phase 2
     time, vectors = measure.read_wrdata(work / "settling2.dat", ["x2", "ph1d", "ph2", "ph2e"])
     transfer, _ = first_phase(time, vectors["ph1d"], release, level, STEP)
     start, _ = first_phase(time, vectors["ph2"], transfer, level)
-    _, stop = first_phase(time, vectors["ph2e"], transfer, 1.8 * level)
+    _, stop = first_phase(time, vectors["ph2e"], transfer, level)
+    stop -= EDGE_GUARD
     int2 = measure.settle_time(time, vectors["x2"], start, stop)
 
     print(f"settle_ns = {int1 * 1e9:.4g}")

@@ -28,10 +28,19 @@ the loop model and the DAC layout are not built yet (see `signoff/pending`).
 
 ## Results
 
-The table below gives the figures of the last whole sign-off run. Each figure
-is from the schematic, simulated in ngspice with the kit's models.
+The table below gives the block figures of the sign-off run recorded in the
+datasheet section of `doc/design_notes.rst`, worst case over the four corners
+(tt, ss_hot, ss_cold, ff_cold) unless a row says otherwise. Every figure is from
+the schematic, simulated in ngspice with the kit's models; none is from the
+model or an extracted layout yet.
 
 RESULTS_TABLE
+
+The whole-modulator rows (tone, overload, power) are not met yet: one 434-clock
+transient of the 1,401-transistor loop takes about two hours on one core of the
+build machine, which CI cannot hold at seven corners and samples. They stand in
+`signoff/pending` with that reason, as do the model, the calibration engine,
+its flow and the DAC layout, which are not built yet.
 
 ## Use
 
