@@ -9,14 +9,13 @@ that puts a zero of the noise transfer function at DC, where DAC errors pass
 and quantization noise is notched. A 4-bit flash drives the DAC.
 
 ```
-           +-------------------- feedforward u --------------------------+
-           |                                                              v
- INP/INN --+--> [integrator 1] --x1--> [integrator 2] --x2--+   [integrator 3] --y--> [flash] --> D0..D3
-                 ^     ^   ^                                 |    ^  ^  ^   ^              |
-                 |     |   +------------ -2 x2 --------------+    |  |  |   +-- dither      |
-                 |     +-- DAC <------------------------------------------------------------+
-                 |                                        x1, x2, u branches
-               OTA 1, Cs1, Cg, Cf1                          OTA 3, Cf3
+              +------------------- feedforward u ---------------------+
+              |                                                        |
+ INP, INN ----+--> integrator 1 --x1--> integrator 2 --x2--+           v
+                    ^        ^                              |    integrator 3 --y--> flash --> D0..D3
+                    |        +-------- resonator -2 x2 -----+    (x1, x2, u, d x1)        |
+                    |                                                                     |
+                    +----------------------- DAC (8-4-2-1) <------------------------------+
 ```
 
 Every block is transistors on the kit's devices: bias (beta multiplier with
@@ -26,15 +25,43 @@ StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. The calibration engine,
 the loop model and the DAC layout are not built yet (see `signoff/pending`).
 
+## Ports
+
+The top cell `dorcal` (spice/dorcal.sp) has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | encoder, clock phases and DAC drivers; follows VDD |
+| INP, INN | input | differential input around VCMI, 0.40 V differential peak at 0 dBFS |
+| VREFP, VREFN | input | DAC references, 0.90 V and 0.10 V |
+| VCM, VCMI | input | OTA output common mode 0.30 V, summing nodes and input 0.25 V |
+| VQP, VQN | input | ladder ends, 0.50 V and 0.10 V |
+| CLK | input | 16 MHz clock; phase 1 while low, phase 2 while high |
+| RSTN | input | reset, low active; released on the rising CLK edge |
+| DSIGN, DAMP0..DAMP2 | input | dither sign and 1, 2 and 4 level enables, low while not calibrating |
+| D0..D3 | output | code, LSB first; changes after the falling CLK edge, read on the rising one |
+
 ## Results
 
-The table below gives the block figures of the sign-off run recorded in the
-datasheet section of `doc/design_notes.rst`, worst case over the four corners
-(tt, ss_hot, ss_cold, ff_cold) unless a row says otherwise. Every figure is from
-the schematic, simulated in ngspice with the kit's models; none is from the
-model or an extracted layout yet.
+The table below gives the figures of the CI run of `make test` on a fresh
+clone of this revision (`signoff run signoff/dorcal.toml`, verdict SIGNOFF OPEN),
+worst case over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the
+row says otherwise. Every figure is from the schematic, simulated in ngspice
+with the kit's models; none is from the model or an extracted layout yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| OTA DC gain in its SC loop, each stage and phase | at least 60 dB | 73.6 dB | ss_hot |
+| OTA phase margin, differential | at least 55 deg | 66.3 deg | ff_cold |
+| OTA phase margin, common mode | at least 55 deg | 62.8 deg | ff_cold |
+| Integrator 1 settling to 0.1 %, from PH1D | at most 28 ns | 19.7 ns | ss_hot |
+| Quantizer offset sigma, lowest comparator, 1.08 V | at most 15 mV | 8.13 mV | 40 samples at tt |
+| DAC worst bit-weight error, 3 sigma (schematic) | at most 1 % | 0.44 % | 40 samples at tt |
+| Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot |
+| Integrator 1 settling, project row | at most 24 ns | 19.7 ns | ss_hot |
+| Integrator 2 settling, project row | at most 26 ns | 29.1 ns (missed) | ss_hot |
+| Quantizer offset sigma, mid and highest comparators | at most 15 mV | 5.8, 7.7 mV | 40 samples at tt |
 
 The whole-modulator rows (tone, overload, power) are not met yet: one 434-clock
 transient of the 1,401-transistor loop takes about two hours on one core of the
@@ -53,7 +80,10 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
-`signoff run signoff/dorcal.toml`.
+`signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
+`.ci/run` took 21 minutes (55 minutes of CPU), seven of which are the
+whole-modulator runs stopping at their 12-minute limit. `make typical` is
+stopped by the same limit until the whole-modulator transient is faster.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
