@@ -1,4 +1,8 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.8RC file_version=1.3
+* ------------------------------------------------------------------------------
+* clockgen.sch    non-overlapping phases, PH1D and reset release
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.8RC file_version=1.3
+* ------------------------------------------------------------------------------
+* int2_sc.sch    integrator 2 branch, feedback and reset
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.8RC file_version=1.3
+* ------------------------------------------------------------------------------
+* int3_sc.sch    integrator 3 branches, feedforward and dither
+* ------------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
