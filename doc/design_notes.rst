@@ -176,9 +176,10 @@ Plain mirrors moved the bias current by 3.5 to 4.9 % for a 5 % supply drop,
 which delayed the 100 us ramp's start to about 7 us. NMOS cascodes fixed it. A
 start-up that sensed ``vn`` then missed a second near-zero state with the
 cascode bias low (1.04 us at ss_cold); it now senses ``vc``. In the first
-whole-modulator runs the transient stopped at ``vp`` (timestep too small) just
-after reset, where the supply current steps; 1 pF from ``vp`` to VDD and from
-``vn`` to VSS now hold both gates.
+whole-modulator runs the transient stopped with a too-small time step that
+ngspice put at ``vp``, just after reset. 1 pF from ``vp`` to VDD and from ``vn``
+to VSS were added to hold both gates against supply steps; the stop remained
+(section 6).
 
 6 Whole-modulator run time
 ==========================
@@ -186,13 +187,24 @@ after reset, where the supply current steps; 1 pF from ``vp`` to VDD and from
 The whole loop is 1,401 transistors, 818 of them in the flash. With gear
 integration and a relative tolerance of 1e-3, scratch runs of the whole
 modulator at tt took about 10 Newton iterations a time point and 20 to 34 s a
-clock (up to 12 ngspice runs sharing the 8 cores), and they stopped two clocks
-after reset with a too-small time step at the bias cell's ``vp``, with and
-without 1 pF on ``vp`` and ``vn``. Trapezoidal integration without the
-capacitors stopped there too. Trapezoidal integration with them ran through:
-with 6 reset clocks and 12 counted clocks it gave the codes
-9 10 5 4 10 11 6 4 9 10 6 4 10, the 4 MHz tone at about -6 dBFS, in 504 s. At that speed a 434-clock run takes over an hour, against the
-plan's 12 minutes, so the bench stops at that limit in CI and the modulator's
-rows stand in ``signoff/pending``. Fewer devices in the flash (shared clock
-inverters, a leaner SR latch) and fewer edges in the clock generator are the
-next steps.
+clock (up to 12 ngspice runs sharing the 8 cores). Trapezoidal integration took
+a third fewer iterations on the flash alone (7,979 against 12,736 for 600 ns).
+A trapezoidal run with 6 reset clocks and 12 counted clocks gave the codes
+9 10 5 4 10 11 6 4 9 10 6 4 10, the 4 MHz tone at about -6 dBFS, in 504 s.
+At that speed a 434-clock run takes over an hour, against the plan's 12
+minutes, so the bench stops at that limit in CI and the modulator's rows stand
+in ``signoff/pending``. Fewer devices in the flash (shared clock inverters, a
+leaner SR latch) and fewer edges in the clock generator are the next steps.
+
+6.1 Time step too small after reset
+-----------------------------------
+
+Every 400-clock scratch run at tt stopped with a too-small time step that
+ngspice put at the bias cell's ``vp``: gear at 1e-3 at 2.596 us (the start of
+phase 2, two clocks after reset) and trapezoidal at 1e-3 at 2.755 us (PH1D of
+the fifth clock after reset). The trapezoidal stop did not move with 0.15 pF
+on the start-up node, with gmin at 1e-10, or with the start-up pull-down
+removed, and ``vp`` sat at 0.7088 V within 0.2 mV through the last 3 ns of
+each run. The fault therefore lies with an event at that phase edge rather than
+in the bias cell, and it is still open. The 12-clock run above, with an earlier
+release, passed the same edges.
