@@ -204,7 +204,7 @@ ngspice put at the bias cell's ``vp``: gear at 1e-3 at 2.596 us (the start of
 phase 2, two clocks after reset) and trapezoidal at 1e-3 at 2.755 us (PH1D of
 the fifth clock after reset). The trapezoidal stop did not move with 0.15 pF
 on the start-up node, with gmin at 1e-10, or with the start-up pull-down
-removed, and ``vp`` sat at 0.7088 V within 0.2 mV through the last 3 ns of
+removed; at a relative tolerance of 1e-4 it came later, at 2.971 us, and ``vp`` sat at 0.7088 V within 0.2 mV through the last 3 ns of
 each run. The fault therefore lies with an event at that phase edge rather than
 in the bias cell, and it is still open. The 12-clock run above, with an earlier
 release, passed the same edges.

@@ -81,7 +81,7 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
 `signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
-`.ci/run` took 21 minutes (55 minutes of CPU), seven of which are the
+`.ci/run` took 22 minutes (60 minutes of CPU), twelve of which are the
 whole-modulator runs stopping at their 12-minute limit. `make typical` is
 stopped by the same limit until the whole-modulator transient is faster.
 
