@@ -43,7 +43,8 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Finite gain or settling of integrator 2 detunes the resonator; 3 % of
        g c moves the notch to 3.88 MHz.
      - Serious
-     - 0.3 % budget for g c. Capacitor ratios give g c = 1.9991 as drawn.
+     - 0.3 % budget for g c. The capacitor sizes give g c = 1.9991 by hand
+       calculation from the kit's cap_cmim area and perimeter values.
        OTA 2 gain and settling get their own rows.
      - ``int2_settling`` (project row, 26 ns) and ``ota_dc_gain``; the model
        takes the measured g c once it is built.
@@ -92,10 +93,11 @@ not yet built stands in ``signoff/pending`` until that part exists.
    * - R10
      - The whole-modulator transient takes 13 to 26 minutes a run.
      - Moderate
-     - Delays in the clock generator are RC ramps, the modulator deck saves
-       only the codes and supply currents, and a 20-clock run is timed before
-       the long runs. The finding held and is worse than estimated: about
-       two hours a run on one core (design notes, section 6).
+     - Delays in the clock generator are RC ramps and the modulator deck
+       saves only the codes and supply currents. The finding held and is
+       worse than estimated: over an hour a run on one core (design notes,
+       section 6). The 20-clock timing run at ff_cold has not been made; the
+       time-step stop of section 6.1 came first.
      - Still open. The modulator bench prints its run time; its rows stand in
        ``signoff/pending``.
    * - R11
