@@ -44,8 +44,8 @@ The top cell `dorcal` (spice/dorcal.sp) has the following ports.
 
 ## Results
 
-The table below gives the figures of the CI run of `make test` on a fresh
-clone of this revision (`signoff run signoff/dorcal.toml`, verdict SIGNOFF OPEN),
+The table below gives the figures of the last CI run of `make test` on a
+fresh clone (`signoff run signoff/dorcal.toml`, verdict SIGNOFF OPEN),
 worst case over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the
 row says otherwise. Every figure is from the schematic, simulated in ngspice
 with the kit's models; none is from the model or an extracted layout yet.
@@ -64,8 +64,10 @@ with the kit's models; none is from the model or an extracted layout yet.
 | Quantizer offset sigma, mid and highest comparators | at most 15 mV | 5.8, 7.7 mV | 40 samples at tt |
 
 The whole-modulator rows (tone, overload, power) are not met yet: one 434-clock
-transient of the 1,401-transistor loop takes about two hours on one core of the
-build machine, which CI cannot hold at seven corners and samples. They stand in
+transient of the 1,401-transistor loop takes over an hour on one core of the
+build machine, which CI cannot hold at seven corners and samples, and the long
+runs at tt stopped with a too-small time step a few clocks after reset (design
+notes, section 6.1). They stand in
 `signoff/pending` with that reason, as do the model, the calibration engine,
 its flow and the DAC layout, which are not built yet.
 
@@ -81,8 +83,8 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
 `signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
-`.ci/run` took 22 minutes (60 minutes of CPU), twelve of which are the
-whole-modulator runs stopping at their 12-minute limit. `make typical` is
+`.ci/run` took 22 minutes (60 minutes of CPU). The whole-modulator runs,
+which stop at their 12-minute limit, take 12 of those minutes. `make typical` is
 stopped by the same limit until the whole-modulator transient is faster.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Only
