@@ -71,6 +71,20 @@ def latest_transition(time, signals, starts, stops, level):
     return np.array(delays)
 
 
+def decision_margin(time, bits, latches, strobes, ends, level):
+    """Time from the last move of any bit after each latch to the strobe that
+    uses the bits, negative where a bit moves after its strobe and before the
+    strobe ends. Where no bit moves, the whole time from latch to strobe."""
+    if not len(latches) == len(strobes) == len(ends) or len(latches) == 0:
+        raise MeasureError("latch and strobe edges do not pair up")
+    starts = np.asarray(latches)
+    delays = latest_transition(time, bits, starts, np.asarray(ends), level)
+    available = np.asarray(strobes) - starts
+    if np.any(available <= 0):
+        raise MeasureError("a strobe comes before its latch")
+    return np.where(delays > 0, available - delays, available)
+
+
 def end_code_clocks(code):
     code = np.asarray(code)
     if code.size == 0:

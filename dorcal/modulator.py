@@ -30,6 +30,7 @@ REFERENCE_OHM = 10.0
 
 REFERENCES = {"vrefp": 0.90, "vrefn": 0.10, "vcm": 0.30, "vcmi": 0.25, "vqp": 0.50, "vqn": 0.10}
 SUPPLIES = ["vdd", "vddd"]
+PROBES = ["xdut.b0", "xdut.b1", "xdut.b2", "xdut.b3", "xdut.ph1d"]
 
 
 def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
@@ -75,17 +76,21 @@ def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
         *[f"cl{bit} d{bit} 0 20f" for bit in range(4)],
         "",
         "* Trapezoidal integration at the default relative tolerance takes about",
-        "* a third fewer iterations than gear on the flash.",
-        ".option reltol=1e-3 method=trap",
+        "* a third fewer iterations than gear on the flash. Between clock edges",
+        "* the step may grow to 5 ns.",
+        ".option reltol=1e-3 method=trap klu",
         "",
         ".control",
         "set num_threads=1",
         "save v(clk) v(d0) v(d1) v(d2) v(d3) "
         + " ".join(f"i(v{name})" for name in SUPPLIES + list(REFERENCES))
-        + " v(vdd) v(vddd) " + " ".join(f"v({name})" for name in REFERENCES),
-        f"tran 1n {stop}",
+        + " v(vdd) v(vddd) " + " ".join(f"v({name})" for name in REFERENCES)
+        + " " + " ".join(f"v({name})" for name in PROBES),
+        f"tran 1n {stop} 0 5n",
         "wrdata modulator.dat v(clk) v(d0) v(d1) v(d2) v(d3) "
-        + " ".join(f"v({name}) i(v{name})" for name in SUPPLIES + list(REFERENCES)),
+        + " ".join(f"v({name}) i(v{name})" for name in SUPPLIES + list(REFERENCES))
+        + " " + " ".join(f"v({name})" for name in PROBES),
+        "rusage trantime traniter tranpoints accept rejected",
         ".endc",
         ".end",
     ]
@@ -96,6 +101,7 @@ def figures(data, release, vddd, clocks=COUNTED):
     names = ["clk", "d0", "d1", "d2", "d3"]
     for name in SUPPLIES + list(REFERENCES):
         names += [f"v_{name}", f"i_{name}"]
+    names += PROBES
     time, vectors = measure.read_wrdata(data, names)
     edges = measure.crossings(time, vectors["clk"], vddd / 2, rising=True)
     edges = edges[edges > release]
@@ -114,6 +120,15 @@ def figures(data, release, vddd, clocks=COUNTED):
     delays = measure.latest_transition(time, [vectors[f"d{bit}"] for bit in range(4)],
                                        falls, falls + 0.5 / CLOCK_HZ, vddd / 2)
     result["code_delay_ns"] = 1e9 * delays.max()
+
+    # DAC bits against the PH1D that uses them
+    strobes = measure.crossings(time, vectors["xdut.ph1d"], vddd / 2, rising=True)
+    ends = measure.crossings(time, vectors["xdut.ph1d"], vddd / 2, rising=False)
+    strobes = np.array([strobes[strobes > fall][0] for fall in falls])
+    ends = np.array([ends[ends > strobe][0] for strobe in strobes])
+    margin = measure.decision_margin(time, [vectors[f"xdut.b{bit}"] for bit in range(4)],
+                                     falls, strobes, ends, vddd / 2)
+    result["dac_margin_ns"] = 1e9 * margin.min()
     supplies = [(vectors[f"v_{name}"], vectors[f"i_{name}"]) for name in SUPPLIES + list(REFERENCES)]
     start = edges[clocks - ANALYSED]
     result["power_mw"] = 1e3 * measure.average_power(time, supplies, start, edges[clocks])

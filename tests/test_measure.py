@@ -161,3 +161,24 @@ def test_latest_transition_takes_the_last_bit_to_move():
         delay = measure.latest_transition(time, signals, [1.0], [6.0], 0.5)
         assert delay[0] == pytest.approx(2.5, abs=0.02)
     assert measure.latest_transition(time, [early], [5.0], [9.0], 0.5)[0] == 0.0
+
+
+def test_decision_margin_of_early_late_and_quiet_bits():
+    time = np.linspace(0, 10, 1001)
+    early = (time > 2.0).astype(float)
+    late = (time > 5.0).astype(float)
+    for signals in ([early, late], [late, early]):
+        margin = measure.decision_margin(time, signals, [1.0], [4.0], [8.0], 0.5)
+        assert margin[0] == pytest.approx(-1.0, abs=0.02)
+    margin = measure.decision_margin(time, [early], [1.0], [4.0], [8.0], 0.5)
+    assert margin[0] == pytest.approx(2.0, abs=0.02)
+    margin = measure.decision_margin(time, [early], [3.0], [4.0], [8.0], 0.5)
+    assert margin[0] == pytest.approx(1.0, abs=0.02)
+
+
+def test_decision_margin_needs_paired_edges():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_margin(time, [time], [1.0, 2.0], [4.0], [8.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_margin(time, [time], [5.0], [4.0], [8.0], 0.5)
