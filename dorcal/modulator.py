@@ -33,6 +33,11 @@ SUPPLIES = ["vdd", "vddd"]
 PROBES = ["xdut.b0", "xdut.b1", "xdut.b2", "xdut.b3", "xdut.ph1d"]
 
 
+def guard_corners():
+    steps = int(round((RAMP_S + 200e-9) / 1e-9))
+    return " ".join(f"{step}n {step % 2}" for step in range(steps + 1))
+
+
 def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
     period = 1 / CLOCK_HZ
     release = RAMP_S + 200e-9 + RESET_CLOCKS * period + 0.25 * period
@@ -66,6 +71,12 @@ def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
         f"vinn inn_s 0 sin(0.25 {-amplitude} {TONE_HZ} 0 0 30)",
         f"rinp inp_s inp {SOURCE_OHM}",
         f"rinn inn_s inn {SOURCE_OHM}",
+        "",
+        "* A source of the bench alone, connected to nothing of the IP, puts a time",
+        "* point at every nanosecond of the supply ramp and the settling after it.",
+        "* With the 5 ns largest step the bias start-up stopped the run at ss_cold.",
+        f"vguard guard 0 pwl({guard_corners()})",
+        "rguard guard 0 1k",
         "",
         "* clock, reset and dither controls",
         f"vclk clk_s 0 pulse(0 {{vddd}} {period / 2} 0.3n 0.3n {period / 2 - 0.3e-9} {period})",
