@@ -77,11 +77,25 @@ xsearch_high q_high vdd rate test inp_high inn_high search ideal={14*lsb}  commo
 * ------------------------------------------------------------------------------
 * Comparators on their taps
 * ------------------------------------------------------------------------------
+xflashclock vdd 0 latch clkb clkr flashclock
+
 * The lowest, mid and highest comparators each get their own input driver, so
 * the three searches run side by side on one ladder.
-xlow  vdd 0 inp_low  inn_low  t1  t15 latch rst 0   q_low  qb_low  comparator
-xmid  vdd 0 inp_mid  inn_mid  t8  t8  latch rst 0   q_mid  qb_mid  comparator
-xhigh vdd 0 inp_high inn_high t15 t1  latch 0   rst q_high qb_high comparator
+xlow  vdd 0 inp_low  inn_low  t1  t15 clkb clkr rst 0   q_low  qb_low  comparator
+xmid  vdd 0 inp_mid  inn_mid  t8  t8  clkb clkr rst 0   q_mid  qb_mid  comparator
+xhigh vdd 0 inp_high inn_high t15 t1  clkb clkr 0   rst q_high qb_high comparator
+
+* The other 12 comparators of the flash load CLKB and CLKR. Their devices on
+* those nets (sizes as in the comparator) are drawn here 12 times over, with
+* the far terminals at the levels they hold while the clocks move, so the
+* drivers see all 15 comparators.
+vrest rest_source 0 {common}
+rrest rest_source rest 50
+xrest_tail   rest_tail clkb vdd  vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=24
+xrest_pair   0         rest rest_tail vdd sg13_lv_pmos w=3u l=1u ng=1 m=48
+xrest_dummy  clkb      rest clkb vdd sg13_lv_pmos w=1.5u l=1u ng=1 m=48
+xrest_reset  0         clkb 0    0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=24
+xrest_hold   0         clkr 0    0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=24
 
 * input wires
 xwire_inp_low  inp_low  0 cparasitic c=30f
@@ -103,7 +117,19 @@ xload_high q_high 0 cap_cmim w=2u l=2u
 set num_threads=1
 save v(vdd) v(latch) v(q_low) v(q_mid) v(q_high)
 + v(xsearch_low.state) v(xsearch_mid.state) v(xsearch_high.state)
++ v(xlow.dx) v(xlow.dy) v(xmid.dx) v(xmid.dy) v(xhigh.dx) v(xhigh.dy)
 tran 10p 790n 0 10n
+
+* lowest DX or DY of the three comparators, reached at the latch edges
+let lowest = vector(6)
+let lowest[0] = vecmin(v(xlow.dx))
+let lowest[1] = vecmin(v(xlow.dy))
+let lowest[2] = vecmin(v(xmid.dx))
+let lowest[3] = vecmin(v(xmid.dy))
+let lowest[4] = vecmin(v(xhigh.dx))
+let lowest[5] = vecmin(v(xhigh.dy))
+let dip_mv = 1000*vecmin(lowest)
+print dip_mv
 
 * offsets, signed, threshold less the ideal one
 let last = length(time) - 1

@@ -9,26 +9,31 @@
 xladder VQP VQN VSS TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 ladder
 
 * ------------------------------------------------------------------------------
+* Comparator clocks
+* ------------------------------------------------------------------------------
+xflashclock VDD VSS LATCH CLKB CLKR flashclock
+
+* ------------------------------------------------------------------------------
 * Comparators
 * ------------------------------------------------------------------------------
 * Comparator k compares against TAPk and TAP(16-k), a threshold of
 * (2k - 16) x 25 mV. Reset sets comparators 1 to 8 and clears 9 to 15, the
 * mid code 8.
-xcmp1  VDD VSS INP INN TAP1  TAP15 LATCH RST VSS THERM1  THERMB1  comparator
-xcmp2  VDD VSS INP INN TAP2  TAP14 LATCH RST VSS THERM2  THERMB2  comparator
-xcmp3  VDD VSS INP INN TAP3  TAP13 LATCH RST VSS THERM3  THERMB3  comparator
-xcmp4  VDD VSS INP INN TAP4  TAP12 LATCH RST VSS THERM4  THERMB4  comparator
-xcmp5  VDD VSS INP INN TAP5  TAP11 LATCH RST VSS THERM5  THERMB5  comparator
-xcmp6  VDD VSS INP INN TAP6  TAP10 LATCH RST VSS THERM6  THERMB6  comparator
-xcmp7  VDD VSS INP INN TAP7  TAP9  LATCH RST VSS THERM7  THERMB7  comparator
-xcmp8  VDD VSS INP INN TAP8  TAP8  LATCH RST VSS THERM8  THERMB8  comparator
-xcmp9  VDD VSS INP INN TAP9  TAP7  LATCH VSS RST THERM9  THERMB9  comparator
-xcmp10 VDD VSS INP INN TAP10 TAP6  LATCH VSS RST THERM10 THERMB10 comparator
-xcmp11 VDD VSS INP INN TAP11 TAP5  LATCH VSS RST THERM11 THERMB11 comparator
-xcmp12 VDD VSS INP INN TAP12 TAP4  LATCH VSS RST THERM12 THERMB12 comparator
-xcmp13 VDD VSS INP INN TAP13 TAP3  LATCH VSS RST THERM13 THERMB13 comparator
-xcmp14 VDD VSS INP INN TAP14 TAP2  LATCH VSS RST THERM14 THERMB14 comparator
-xcmp15 VDD VSS INP INN TAP15 TAP1  LATCH VSS RST THERM15 THERMB15 comparator
+xcmp1  VDD VSS INP INN TAP1  TAP15 CLKB CLKR RST VSS THERM1  THERMB1  comparator
+xcmp2  VDD VSS INP INN TAP2  TAP14 CLKB CLKR RST VSS THERM2  THERMB2  comparator
+xcmp3  VDD VSS INP INN TAP3  TAP13 CLKB CLKR RST VSS THERM3  THERMB3  comparator
+xcmp4  VDD VSS INP INN TAP4  TAP12 CLKB CLKR RST VSS THERM4  THERMB4  comparator
+xcmp5  VDD VSS INP INN TAP5  TAP11 CLKB CLKR RST VSS THERM5  THERMB5  comparator
+xcmp6  VDD VSS INP INN TAP6  TAP10 CLKB CLKR RST VSS THERM6  THERMB6  comparator
+xcmp7  VDD VSS INP INN TAP7  TAP9  CLKB CLKR RST VSS THERM7  THERMB7  comparator
+xcmp8  VDD VSS INP INN TAP8  TAP8  CLKB CLKR RST VSS THERM8  THERMB8  comparator
+xcmp9  VDD VSS INP INN TAP9  TAP7  CLKB CLKR VSS RST THERM9  THERMB9  comparator
+xcmp10 VDD VSS INP INN TAP10 TAP6  CLKB CLKR VSS RST THERM10 THERMB10 comparator
+xcmp11 VDD VSS INP INN TAP11 TAP5  CLKB CLKR VSS RST THERM11 THERMB11 comparator
+xcmp12 VDD VSS INP INN TAP12 TAP4  CLKB CLKR VSS RST THERM12 THERMB12 comparator
+xcmp13 VDD VSS INP INN TAP13 TAP3  CLKB CLKR VSS RST THERM13 THERMB13 comparator
+xcmp14 VDD VSS INP INN TAP14 TAP2  CLKB CLKR VSS RST THERM14 THERMB14 comparator
+xcmp15 VDD VSS INP INN TAP15 TAP1  CLKB CLKR VSS RST THERM15 THERMB15 comparator
 
 * ------------------------------------------------------------------------------
 * Encoder

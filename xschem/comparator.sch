@@ -14,15 +14,16 @@ C {ipin.sym} -900 -360 0 0 {name=p_inp lab=INP}
 C {ipin.sym} -900 -340 0 0 {name=p_inn lab=INN}
 C {ipin.sym} -900 -320 0 0 {name=p_refp lab=REFP}
 C {ipin.sym} -900 -300 0 0 {name=p_refn lab=REFN}
-C {ipin.sym} -900 -280 0 0 {name=p_clk lab=CLK}
-C {ipin.sym} -900 -260 0 0 {name=p_set lab=SET}
-C {ipin.sym} -900 -240 0 0 {name=p_clr lab=CLR}
-C {opin.sym} -750 -220 0 0 {name=p_q lab=Q}
-C {opin.sym} -750 -200 0 0 {name=p_qb lab=QB}
+C {ipin.sym} -900 -280 0 0 {name=p_clkb lab=CLKB}
+C {ipin.sym} -900 -260 0 0 {name=p_clkr lab=CLKR}
+C {ipin.sym} -900 -240 0 0 {name=p_set lab=SET}
+C {ipin.sym} -900 -220 0 0 {name=p_clr lab=CLR}
+C {opin.sym} -750 -200 0 0 {name=p_q lab=Q}
+C {opin.sym} -750 -180 0 0 {name=p_qb lab=QB}
 T {StrongARM core, INP with REFP on one tail, INN with REFN on the other} -200 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MT1
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -31,10 +32,10 @@ C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=S1}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {narrow, limits the pair current and raises gm/I} 60 -745 0 0 0.2 0.2 {layer=4}
+T {narrow, limits the pair current and raises gm/I before the latch} 60 -745 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MT2
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -200,7 +201,7 @@ C {lab_pin.sym} -180 170 0 1 {name=l57 sig_type=std_logic lab=DX}
 C {lab_pin.sym} -220 200 0 0 {name=l58 sig_type=std_logic lab=CLKR}
 C {lab_pin.sym} -180 230 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {released after the tails are on} -140 155 0 0 0.2 0.2 {layer=4}
+T {held by CLKR until the tail nodes settle} -140 155 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR2
 l=0.13u
 w=0.5u
@@ -237,40 +238,17 @@ C {lab_pin.sym} 980 200 0 0 {name=l70 sig_type=std_logic lab=CLKR}
 C {lab_pin.sym} 1020 230 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {as MR1} 1060 155 0 0 0.2 0.2 {layer=4}
-T {Clock} 1500 -880 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1600 -700 0 0 {name=X1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1560 -700 0 0 {name=l73 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1640 -700 0 1 {name=l74 sig_type=std_logic lab=CLKB}
-T {drives tails, dummies and MR2, MR3} 1560 -760 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 -500 0 0 {name=X2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1560 -500 0 0 {name=l75 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 1640 -500 0 1 {name=l76 sig_type=std_logic lab=CLKM}
-T {minimum, sets the reset delay} 1560 -560 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 -500 0 0 {name=X3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1860 -500 0 0 {name=l77 sig_type=std_logic lab=CLKM}
-C {lab_pin.sym} 1940 -500 0 1 {name=l78 sig_type=std_logic lab=CLKR}
-T {holds DX, DY while the tails turn on} 1860 -560 0 0 0.2 0.2 {layer=4}
-T {Output buffers, SET and CLR override, SR latch} 1500 -330 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 -200 0 0 {name=X4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1560 -200 0 0 {name=l79 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 1640 -200 0 1 {name=l80 sig_type=std_logic lab=SETB}
-T {static, minimum size} 1560 -260 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 200 0 0 {name=X5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1560 200 0 0 {name=l81 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 1640 200 0 1 {name=l82 sig_type=std_logic lab=CLRB}
-T {static, minimum size} 1560 140 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 1900 -100 0 0 {name=X6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1820 -140 0 0 {name=l83 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 1820 -100 0 0 {name=l84 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 1820 -60 0 0 {name=l85 sig_type=std_logic lab=CLRB}
-C {lab_pin.sym} 1980 -100 0 1 {name=l86 sig_type=std_logic lab=YB}
-T {same load on OX and OY in any state} 1860 -160 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 1900 100 0 0 {name=X7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1820 60 0 0 {name=l87 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 1820 100 0 0 {name=l88 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 1820 140 0 0 {name=l89 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 1980 100 0 1 {name=l90 sig_type=std_logic lab=XB}
-T {as X6} 1860 40 0 0 0.2 0.2 {layer=4}
+T {SET and CLR override, SR latch} 1500 -330 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1900 -100 0 0 {name=X6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1840 -120 0 0 {name=l83 sig_type=std_logic lab=SET}
+C {lab_pin.sym} 1840 -80 0 0 {name=l84 sig_type=std_logic lab=OY}
+C {lab_pin.sym} 1960 -100 0 1 {name=l85 sig_type=std_logic lab=YB}
+T {output high in any latch state, so OX and OY see the same load} 1840 -160 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1900 100 0 0 {name=X7 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1840 80 0 0 {name=l86 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 1840 120 0 0 {name=l87 sig_type=std_logic lab=OX}
+C {lab_pin.sym} 1960 100 0 1 {name=l88 sig_type=std_logic lab=XB}
+T {as X6} 1840 40 0 0 0.2 0.2 {layer=4}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -100 0 0 {name=X8 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2140 -120 0 0 {name=l91 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 2140 -80 0 0 {name=l92 sig_type=std_logic lab=QB}
