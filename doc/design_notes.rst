@@ -126,8 +126,8 @@ run of OTA 1 alone, outside the benches).
 --------------
 
 The first SR latch loaded OX and OY differently depending on Q, so an input
-20 mV past the threshold kept the old decision. OX and OY now drive equal
-o21ai loads.
+20 mV past the threshold kept the old decision. OX and OY then drove equal
+o21ai loads, and now drive equal nor2 loads (4.6).
 
 4.2 Offset
 ----------
@@ -147,17 +147,101 @@ drains (10 to 16 mV) were dropped.
 The tail nodes swing about 0.5 V at the latch edge and kicked the end
 comparators' thresholds by 8 to 25 mV. Dummy PMOS on the input gates, driven by
 CLKB and sized half the input devices, bring this within 2 mV in the quantizer
-bench. In the whole flash the 15 comparators kick INP and INN together; with an
-OTA-like drive (500 ohm, 1 pF) the lowest comparator moved by 1.4 to 15 mV over
-the corners (scratch runs of spice/quantizer.sp alone). This stays open until
+bench (3.1 mV with the reset hold of 4.5). In the whole flash the 15
+comparators kick INP and INN together; with an OTA-like drive (500 ohm, 1 pF)
+the lowest comparator moved by 1.4 to 15 mV over the corners (scratch runs of
+spice/quantizer.sp alone). This stays open until
 the whole-modulator runs show it with OTA 3.
 
 4.4 Decision time
 -----------------
 
-At 1.08 V and -40 C the decision takes 1.74 ns at 1 mV against the plan's
-1.5 ns, because Vtn + Vtp is nearly the supply. The encoder adds 0.80 ns, so
-the pair takes about 2.5 ns of the 7 ns between the latch and PH1D there.
+At 1.08 V and -40 C the decision takes 2.05 ns at 1 mV against the plan's
+1.5 ns, because Vtn + Vtp is nearly the supply and the tails are narrow (4.5).
+The encoder adds 0.80 ns, so the pair takes about 2.9 ns of the 7 ns between
+the latch and PH1D there.
+
+4.5 Reset dip below VSS
+-----------------------
+
+In a whole-modulator run at tt with every node saved, DX and DY of every
+comparator fell to about -0.4 V for 0.1 ns at each latch edge. The cause is
+the channel charge of the 3 um2 input devices. As CLKB falls, the tail nodes
+rise by about 0.5 V in 0.15 ns and the input channels form, and the drain share
+of that charge is drawn from DX and DY. CLKR released DX and DY 0.05 ns after
+CLKB, while the tail nodes were still rising, so the drains floated and were
+pulled below VSS until their junctions conducted. Releasing them before the
+tails with a slow CLKB (0.7 ns) still gave -0.55 V, because the charge is the
+same (scratch deck of the bench's comparators with the column's load).
+
+The reset of DX and DY is now held until the tail nodes have settled. CLKR comes
+from the shared driver of 4.6 and falls 0.13 ns after CLKB at tt, so the reset
+switches supply that charge and DX and DY move only by the switches' IR drop.
+The hold starts integration at full tail current, which lowered the gain ahead
+of the latch: with the tails at 1.5 um the offset sigma of the mid comparator
+rose from 5.8 to 9.2 mV (quantizer bench, 40 samples). Tails of 0.75 um lower the overdrive of the input pairs
+and restore most of that gain, at the cost of the decision time in 4.4.
+
+The quantizer bench prints the lowest DX or DY of its three comparators as
+``dip_mv``. The following table gives it and the other figures of that bench
+before and after the change, without mismatch at each corner (before, the
+landed bench with the same print added). Without mismatch, ``offset_mv`` is the
+lowest comparator's systematic offset.
+
+=============================  ==========  ==========  ==========  ==========
+Figure                         tt          ss_cold     ss_hot      ff_cold
+=============================  ==========  ==========  ==========  ==========
+dip_mv, before                 -459        -278        -337        -588
+dip_mv, after                  -73         -47         -57         -103
+delay_ns, before               1.17        1.74        1.68        0.73
+delay_ns, after                1.24        2.05        1.90        0.81
+offset_mv, before              0.06        1.31        1.06        -1.93
+offset_mv, after               1.31        3.06        2.93        -2.31
+=============================  ==========  ==========  ==========  ==========
+
+Over 40 mismatch samples at tt and 1.08 V the offset sigmas of the lowest, mid
+and highest comparators are 8.10, 7.75 and 8.41 mV, against 8.13, 5.8 and
+7.7 mV before, and the dip lies between -77 and -57 mV.
+
+4.6 Flash run time
+------------------
+
+Each comparator had its own clock inverters (inv_4 for CLKB, two inv_1 for
+CLKR), its own SET and CLR inverters and an o21ai and nand2 latch, 30 of its 48
+transistors, and the flash was 818 of the loop's 1,401. CLKB and CLKR are now
+driven once for all 15 comparators by the cell ``flashclock`` (two inv_16, then
+inv_1 and inv_2 for CLKR), which the quantizer and its bench both place. The
+latch is two nor2, with RST as the set or clear input, and two nand2. Each nor2
+output is high in either latch state, so OX and OY see the same load, and no
+inverter of RST is needed. The comparator has 34 transistors, the flash 616
+(flashclock 8, encoder 98) and the loop 1,199.
+
+Two cross-coupled nor3 cells (12 transistors) were tried for the latch. The
+nor3 whose output is high loads its input with its Miller capacitance, which
+moved the mid comparator's threshold by 4.1 mV between a decision after a high
+one and a decision after a low one. The nor2 latch shows no such shift within
+the 0.06 mV resolution of the same search (scratch deck at tt).
+
+The table below compares scratch runs of the whole modulator at tt with 4 reset
+clocks and 12 counted clocks (1.425 us in all), one core each, on the landed
+cut and with this change.
+
+===============================  ===========  ===========  ===========  ===========
+Run                              CPU time     Accepted     Rejected     Newton
+                                              points       points       iterations
+===============================  ===========  ===========  ===========  ===========
+landed, trap, 1 ns largest step  486 s        3,418        751          20,484
+this change, same settings       369 s        3,441        753          20,221
+landed, klu, 5 ns largest step   399 s        2,704        769          18,221
+this change, same settings       303 s        2,733        770          17,892
+===============================  ===========  ===========  ===========  ===========
+
+The codes after reset are 6 5 10 11 5 4 9 11 6 5 9 11 5 in all four runs, the
+4 MHz tone. The saving is the cost of each iteration. The number of points is
+unchanged, because the 15 comparators already switched at the same instants,
+and in both runs the smallest step of each clock falls 0.2 ns after a CLK edge
+(13.4 ps after the falling edge, 14.7 ps after the rising one, where the flash
+does not switch), so the dip of 4.5 did not set it.
 
 5 DAC and bias
 ==============
