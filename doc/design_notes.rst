@@ -292,3 +292,34 @@ removed; at a relative tolerance of 1e-4 it came later, at 2.971 us, and ``vp`` 
 each run. The fault therefore lies with an event at that phase edge rather than
 in the bias cell, and it is still open. The 12-clock run above, with an earlier
 release, passed the same edges.
+
+6.2 Run time and step control
+-----------------------------
+
+The figures below are from scratch runs of the modulator bench's own deck,
+made outside CI with up to eight ngspice runs side by side on the build
+machine, so they are slower than a run on an idle core. With 4 reset clocks
+and 12 counted clocks at tt the deck as landed took 493 s, with 150 accepted
+and 33 rejected time points and 4.9 Newton iterations a point, a clock.
+KLU and a largest step of 5 ns took it to 404 s, with 119 accepted and 34
+rejected points a clock. An iteration limit of 30 a point changed neither
+the points nor the iterations, so every rejected point comes from the
+truncation-error test rather than from Newton failing. The bench now uses
+KLU and the 5 ns step.
+
+With the 5 ns step the run stopped in the supply ramp at ss_cold (52.7 ns,
+at the bias cell's ``vp``), with KLU and without it. A source of the bench,
+connected to nothing of the IP, now puts a time point at every nanosecond of
+the first 300 ns, and the same run at ss_cold went through.
+
+6.3 Whole loop after the changes
+--------------------------------
+
+With the clock generator of section 1.4, the DAC drivers of section 5.3 and
+the flash of section 4.5, runs with the bench's 34-clock reset and 10 counted
+clocks went through at tt and ss_cold with no time-step stop, the codes
+following the tone (9 10 5 4 10 11 6 4 9 10 6 at tt). They took 1,084 s and
+1,119 s with the machine fully loaded, about 207 time points and 943 Newton
+iterations a clock, or 21 s a clock. At that speed a 434-clock run takes
+about 2.5 hours against the 45-minute budget of a run, so the modulator's
+rows still stop at the bench's limit and stand in ``signoff/pending``.

@@ -170,3 +170,85 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - ``code_delay`` (project row, read from the whole-modulator run, which
        times out in CI); the engine's port delays come with the flow, which is
        not built yet.
+
+2 Review of the first cut
+=========================
+
+The first cut of the whole modulator was read and run at its review, with
+every node saved in one run at tt. The table below gives the findings (W1 to
+W8) in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - The 434-clock whole-modulator transient takes about 95 minutes at tt on
+       one core: about 1,400 MOSFETs, 180 time points a clock and 4.4 Newton
+       iterations a point, 78 % of the CPU in PSP evaluation.
+     - Serious
+     - Comparator clock drivers made once for the flash and a leaner SR latch
+       (1,409 to WWW MOSFETs in the loop), KLU and a 5 ns largest step
+       (design notes, section 6). Still open: the loop needs about SSS s a
+       clock, against 6 s.
+     - The modulator bench prints its run time; its rows stand in
+       ``signoff/pending`` until a run fits its 45-minute limit.
+   * - W2
+     - The run stops with 'Timestep too small' at PH1D of the fifth clock
+       after reset at tt, and at PH2 at other corners: the step control grows
+       its step along the clock generator's RC ramps and swallows the edge
+       that a gate snaps out of them.
+     - Serious
+     - Each RC ramp now drives a chain of loaded inverters whose edges
+       sharpen stage by stage, so the step is small when the phase edge comes
+       (design notes, section 1.4). A bench source forces a time point every
+       nanosecond through the supply ramp, where the 5 ns largest step
+       stopped the bias start-up at ss_cold.
+     - Short runs of the whole modulator at the four corners (design notes,
+       section 6); ``tone_typ`` and ``overload_typ`` once the run fits its
+       limit.
+   * - W3
+     - A code bit that moves while PH1D is high switches the PMOS and NMOS of
+       a DAC bottom plate at once, which delivers charge late and shorts
+       VREFP to VREFN.
+     - Moderate
+     - Each bottom plate's PMOS and NMOS gates are interlocked, so one turns
+       on only after the other is off (design notes, section 5.3).
+     - Project row ``dac_margin`` from the modulator run (least time from the
+       last code-bit move to PH1D, positive), pending with the modulator
+       rows.
+   * - W4
+     - The ota_loop bench biases every OTA with a fixed 20 uA at every
+       corner, while the bias cell gives -25 % to +30 % over the corners.
+     - Moderate
+     - Not made yet.
+     - Listed in ``signoff/pending`` (``ota_bench_bias``).
+   * - W5
+     - Integrator 2 needs 29.1 ns at ss_hot to settle within 0.1 %.
+     - Moderate
+     - Not made yet.
+     - ``int2_settling``, pending.
+   * - W6
+     - ``make typical`` stops at the bench's time limit and prints no figure.
+     - Moderate
+     - Not made yet; it follows W1.
+     - Listed in ``signoff/pending`` (``typical_run``).
+   * - W7
+     - No leaf schematic has a wire, so the topology of the analog cells
+       cannot be seen in xschem.
+     - Moderate
+     - Not made yet.
+     - Listed in ``signoff/pending`` (``schematic_wires``).
+   * - W8
+     - At every latch DX and DY of each StrongARM dip about 0.4 V below VSS
+       for about 0.1 ns, which forward-biases drain junctions and sets the
+       smallest time steps of every clock.
+     - Moderate
+     - WWW8
+     - The quantizer bench prints the lowest DX and DY voltage around the
+       latch edge (``dip_mv``), and the offset rows.
