@@ -22,11 +22,12 @@ from chains of 14 kit delay cells. On its own it took 57 s of ngspice time for
 have cost about 50 minutes of the 400-clock run. The cause is the number of
 distinct sharp edges: every delay cell adds four internal transitions a clock at
 its own instant, and each transition needs its own short time steps. The gaps
-and PH1D are now RC ramps (10 kohm rppd into a cap_cmim) feeding the NOR and AND
-gates directly. The same 500 ns then took 9.3 s with 96 transistors. With 10 kohm and
-0.33 pF, PH1D rises 3.1 ns after PH1 at tt, 4.1 ns at ss_hot, 4.5 ns at ss_cold
-and 2.3 ns at ff_cold, and the gaps are 1.7, 2.3, 2.5 and 1.3 ns (a 400 ns
-transient of the clock generator alone at each corner).
+and PH1D were then made RC ramps (10 kohm rppd into a cap_cmim) feeding the NOR
+and AND gates directly, later changed as in 1.4. The same 500 ns then took 9.3 s
+with 96 transistors. With 10 kohm and 0.33 pF, PH1D rose 3.1 ns after PH1 at
+tt, 4.1 ns at ss_hot, 4.5 ns at ss_cold and 2.3 ns at ff_cold, and the gaps were
+1.7, 2.3, 2.5 and 1.3 ns (a 400 ns transient of the clock generator alone at
+each corner).
 
 1.2 Plan's gap with kit delay cells
 -----------------------------------
@@ -43,6 +44,92 @@ failed at ss_cold (timestep too small at the initial time point). The NOR pair
 of the non-overlap generator is a latch, so the DC solution is not unique and
 gmin stepping does not find one when cold. Every bench now ramps the supplies
 and references from zero, which also exercises the bias cell's start-up.
+
+1.4 Time-step stop at the delayed phase edges
+---------------------------------------------
+
+The whole-modulator transient stopped with a too-small time step a few clocks
+after reset (section 6.1), at PH1D at tt and where PH2 comes out of the other
+delay at the other corners. The RC ramps of 1.1 were smooth, so ngspice grew its
+time step along them to 0.5 to 0.65 ns, and the next step took the gate's edge,
+the phase buffer and the switches and DAC drivers behind it at once. Newton then
+failed at every smaller step.
+
+Each delay is still an RC ramp, but the ramp now drives an unloaded inv_1 and
+then inv_1 stages loaded by cap_cmim, 90 and 60 fF for the gaps and 110, 75 and
+50 fF after the longer PH1D ramp. Every loaded stage starts with a corner that
+the step control sees and cuts the step by about a quarter, so the step is down
+to 0.1 to 0.4 ns, depending on the corner, when a phase edge comes. In the
+whole-modulator runs below no phase moved by more than four fifths of the supply
+in one time step. The NOR and AND gates became nand2 cells driving inv_8, the
+output stage of buf_8, which leaves one internal node fewer on each delayed edge.
+The clock generator has 108 transistors instead of 96.
+
+Other delays were tried on the clock generator alone. A chain of equal loaded
+stages without a ramp also resolves the edges but costs about 190 time points a
+clock against about 110. Series RC stages after the first inverter, and
+capacitive positive feedback around it, left each phase edge within one or two
+time steps. A loaded stage helps only if it is slower than the step it meets, so
+the first stage after a long ramp is the largest.
+
+The clock generator alone gives the figures below, from a 1.2 us transient at
+each corner with the bench clock through 50 ohm, 90 to 250 fF for the switch
+loads of each output and the whole-modulator settings of the KLU and 5 ns rows
+(trapezoidal, relative tolerance 1e-3). The gap to phase 2 runs from the 50 %
+fall of PH1 or PH1D, whichever is later, to the 50 % rise of PH2E, and the gap to
+phase 1 from PH2 to PH1E. The step is the largest in the 0.5 ns before each
+rising phase edge. The first cut is given in parentheses.
+
+======= ============= ============= ============= ============= ==============
+Corner  Gap to        Gap to        PH1D after    Step before   Accepted points
+        phase 2 (ns)  phase 1 (ns)  PH1 (ns)      an edge (ns)  a clock
+======= ============= ============= ============= ============= ==============
+tt      1.50 (1.40)   1.62 (1.46)   2.79 (2.94)   0.21 (0.50)   131 (113)
+ss_hot  2.28 (1.87)   2.50 (2.13)   4.28 (4.05)   0.28 (0.69)   129 (108)
+ss_cold 2.45 (2.08)   2.70 (2.40)   4.44 (4.32)   0.25 (0.74)   137 (109)
+ff_cold 1.03 (1.01)   1.13 (1.26)   1.90 (2.18)   0.21 (0.35)   137 (119)
+======= ============= ============= ============= ============= ==============
+
+About two thirds of each gap is now gate delay, so the gaps spread from 1.03 ns
+at ff_cold to 2.70 ns at ss_cold, against the plan's 1.5 to 2.5 ns. Both ends
+are safe. At ff_cold the phases fall in 50 to 110 ps (10 to 90 %), so the
+switches of the two phases stay apart by most of a nanosecond. At ss_cold
+integrator 1 still has 23.2 ns from PH1D to the fall of PH1E, where it settles in
+15.4 ns, and the flash has 7.7 ns from LATCH to PH1D, where it needs 2.5 ns
+(whole-modulator run at ss_cold below). At ss_hot phase 2 starts 0.4 ns later
+than in the first cut. Integrator 2 needs 29.0 ns there in the settling bench
+(29.1 ns before), longer than phase 2 either way, and that row stays in
+``signoff/pending``. Integrator 1 settles in 13.3 and 19.6 ns at tt and ss_hot in
+the same bench, as before.
+
+The whole modulator ran with the modulator bench's deck, 34 reset clocks and 25
+counted clocks, at the settings below. Every run that passed the supply ramp
+went through and gave the 4 MHz tone in the codes. Points are accepted time
+points a clock over clocks 2 to 24 after the release. Rejected is the share of
+time points rejected, iterations are the Newton iterations of the whole run over
+its accepted points, and the step is the largest in the 0.5 ns before a rising
+phase edge.
+
+======= ========= ========================== =============== ======== ================== =========
+Corner  Settings  Result                     Points a clock  Rejected Iterations a point Step (ns)
+======= ========= ========================== =============== ======== ================== =========
+tt      KLU, 5 ns through                    144.8 (122.6)   24 %     6.4 (6.7)          0.20
+ss_hot  KLU, 5 ns through                    136.0           24 %     6.9                0.37
+ss_cold KLU, 5 ns stop at 53 ns, bias ``vp`` (stop at 58 ns)
+ss_cold KLU, 1 ns through                    173.9           20 %     6.2                0.33
+ff_cold KLU, 5 ns through                    152.9           25 %     6.3                0.18
+tt      1 ns      through (stop at 2.755 us) 177.5 (154.6)   20 %     5.7 (6.0)          0.19
+======= ========= ========================== =============== ======== ================== =========
+
+The first cut is given in parentheses. Its tt rows come from runs with 4 reset
+clocks and 12 counted clocks, which end before the stop, except the stop itself
+(section 6.1). The ss_cold run with a 5 ns largest step stops in the supply ramp
+at the bias cell's ``vp`` with either clock generator, before the first
+delayed edge (53 ns with this one and KLU, and in runs of one clock 58 ns with
+the first cut and KLU and 53 ns with the first cut without KLU). The ss_cold row
+was therefore run again with the default 1 ns largest step. At tt the cure costs 15 to 18 % more time points a
+clock and, with fewer iterations a point, 9 to 12 % more Newton iterations,
+against 65 to 85 % more iterations for a 0.2 ns largest step.
 
 2 Integrators
 =============
