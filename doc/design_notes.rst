@@ -340,7 +340,102 @@ The first drivers (and2 and a21o cells) gave 236 devices. Each NMOS gate is
 the complement of the opposite side's PMOS gate, so the drivers now share
 them, which halved the bench time.
 
-5.2 Bias supply rejection and start-up
+5.2 DAC driver cross-conduction
+-------------------------------
+
+Each bottom plate has a PMOS to VREFP and an NMOS to VREFN. The drivers of
+5.1 decoded the two gates of a plate from PH1D and the code bit in different
+cells, so a bit that moved while PH1D was high, as it does when a comparator
+resolves late, turned one switch on before the other was off. The charge then
+arrived late and VREFP was joined to VREFN for the difference in gate delays.
+
+The four gates of a bit that drive the P side now each read the bit, their own
+phase and the gate of the other switch of the same plate through its inverter.
+Four inverters give the N side its gates, as before. A switch therefore turns
+on only after the other switch of its plate is off, whatever the order of the
+bit, PH1D and PH2 edges, and a late bit still takes its plates to the new code.
+A switch that precharges a plate stays on while the bit leaves that plate in
+place, so a plate that does not move is driven through PH1D and its gates do
+not toggle. The gates of bit i are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 33 30
+
+   * - Gate
+     - Cell
+     - Inputs
+     - Switch
+   * - ``gpa_pi``
+     - o21ai
+     - PH2, Bi, ``gpb_ni``
+     - P side, half a, PMOS
+   * - ``gna_pi``
+     - nor3
+     - ``gnb_ni``, Bi, inverted PH1D
+     - P side, half a, NMOS
+   * - ``gnb_pi``
+     - a21oi
+     - inverted PH2, Bi, ``gna_ni``
+     - P side, half b, NMOS
+   * - ``gpb_pi``
+     - nand3
+     - PH1D, Bi, ``gpa_ni``
+     - P side, half b, PMOS
+   * - ``gnb_ni``, ``gpb_ni``, ``gpa_ni``, ``gna_ni``
+     - inv
+     - ``gpa_pi``, ``gna_pi``, ``gnb_pi``, ``gpb_pi``
+     - N side, the same plates' complements
+
+The three-input gates make the drivers 132 transistors (32 a bit and the two
+shared phase inverters) against 120 before. Two arrangements of 116
+transistors with two-input gates were simulated and dropped. A latched one
+still joined the references by up to 19 uA at tt when the bit moved 0.4 ns
+after a PH1D edge, and by 54 uA for a 0.2 ns pulse on the bit. One that chained
+the eight gates in a ring took 15 % more Newton iterations in the 12-clock run
+below.
+
+The shoot-through was measured in a scratch deck outside the benches. It uses
+the dac bench's phases and moves all four bits together in 37 ways: before,
+with and after each PH1D edge, 5 ns into PH1D with 0.1 and 3 ns edges, at the
+PH2 edge, and as pulses of 0.1 to 1 ns inside PH1D. The current from VREFP to
+VREFN through a plate is taken as the smaller of the currents in its two
+switches. On clocks where the bit does not move both designs show 1 to 3.5 uA,
+which is displacement current in the off switch. The worst figures are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Before, one edge
+     - Before, pulse
+     - After, one edge
+     - After, pulse
+   * - tt
+     - 414 uA, 75 fC
+     - 409 uA, 91 fC
+     - 3.9 uA
+     - 10 uA
+   * - ss_cold
+     - 318 uA, 74 fC
+     - 332 uA, 109 fC
+     - 1.3 uA
+     - 3.2 uA
+   * - ff_cold
+     - 473 uA, 51 fC
+     - 457 uA, 59 fC
+     - 4.6 uA
+     - 5.8 uA
+
+The extra stage before the moving switch delays the bit-3 plates by 0.1 to 0.3
+ns. At ss_cold they cross mid-swing 0.56 to 0.79 ns after PH1D, against 0.43 to
+0.53 ns before (a scratch run of the dac bench's stimulus).
+
+DAC_BENCH_PLACEHOLDER
+
+5.3 Bias supply rejection and start-up
 --------------------------------------
 
 Plain mirrors moved the bias current by 3.5 to 4.9 % for a 5 % supply drop,
@@ -349,8 +444,8 @@ start-up that sensed ``vn`` then missed a second near-zero state with the
 cascode bias low (1.04 us at ss_cold); it now senses ``vc``. In the first
 whole-modulator runs the transient stopped with a too-small time step that
 ngspice put at ``vp``, just after reset. 1 pF from ``vp`` to VDD and from ``vn``
-to VSS were added to hold both gates against supply steps; the stop remained
-(section 6).
+to VSS were added to hold both gates against supply steps; the stop remained,
+because its cause was in the clock generator (section 1.4).
 
 6 Whole-modulator run time
 ==========================
@@ -377,8 +472,8 @@ the fifth clock after reset). The trapezoidal stop did not move with 0.15 pF
 on the start-up node, with gmin at 1e-10, or with the start-up pull-down
 removed; at a relative tolerance of 1e-4 it came later, at 2.971 us, and ``vp`` sat at 0.7088 V within 0.2 mV through the last 3 ns of
 each run. The fault therefore lies with an event at that phase edge rather than
-in the bias cell, and it is still open. The 12-clock run above, with an earlier
-release, passed the same edges.
+in the bias cell. It was the step control swallowing the edges that the clock
+generator's RC delays snapped out, and section 1.4 gives the fix.
 
 6.2 Run time and step control
 -----------------------------
@@ -402,8 +497,8 @@ the first 300 ns, and the same run at ss_cold went through.
 6.3 Whole loop after the changes
 --------------------------------
 
-With the clock generator of section 1.4, the DAC drivers of section 5.3 and
-the flash of section 4.5, runs with the bench's 34-clock reset and 10 counted
+With the clock generator of section 1.4, the DAC drivers of section 5.2 and
+the flash of section 4.6, runs with the bench's 34-clock reset and 10 counted
 clocks went through at tt and ss_cold with no time-step stop, the codes
 following the tone (9 10 5 4 10 11 6 4 9 10 6 at tt). They took 1,084 s and
 1,119 s with the machine fully loaded, about 207 time points and 943 Newton

@@ -193,9 +193,9 @@ W8) in the same form as section 1.
        iterations a point, 78 % of the CPU in PSP evaluation.
      - Serious
      - Comparator clock drivers made once for the flash and a leaner SR latch
-       (1,409 to WWW MOSFETs in the loop), KLU and a 5 ns largest step
-       (design notes, section 6). Still open: the loop needs about SSS s a
-       clock, against 6 s.
+       (1,409 to 1,231 MOSFETs in the loop), KLU and a 5 ns largest step
+       (design notes, sections 4.6 and 6). Still open: the loop needs about
+       21 s a clock on a loaded machine, against 6 s.
      - The modulator bench prints its run time; its rows stand in
        ``signoff/pending`` until a run fits its 45-minute limit.
    * - W2
@@ -218,7 +218,7 @@ W8) in the same form as section 1.
        VREFP to VREFN.
      - Moderate
      - Each bottom plate's PMOS and NMOS gates are interlocked, so one turns
-       on only after the other is off (design notes, section 5.3).
+       on only after the other is off (design notes, section 5.2).
      - Project row ``dac_margin`` from the modulator run (least time from the
        last code-bit move to PH1D, positive), pending with the modulator
        rows.
@@ -249,6 +249,8 @@ W8) in the same form as section 1.
        for about 0.1 ns, which forward-biases drain junctions and sets the
        smallest time steps of every clock.
      - Moderate
-     - WWW8
+     - CLKR now releases DX and DY about 0.13 ns after CLKB (tt), once the
+       tail nodes have settled. The dip is 47 to 103 mV over the corners
+       (design notes, section 4.5).
      - The quantizer bench prints the lowest DX and DY voltage around the
        latch edge (``dip_mv``), and the offset rows.
