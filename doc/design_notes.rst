@@ -396,13 +396,14 @@ the eight gates in a ring took 15 % more Newton iterations in the 12-clock run
 below.
 
 The shoot-through was measured in a scratch deck outside the benches. It uses
-the dac bench's phases and moves all four bits together in 37 ways: before,
+the dac bench's phases and moves all four bits together in 36 ways: before,
 with and after each PH1D edge, 5 ns into PH1D with 0.1 and 3 ns edges, at the
 PH2 edge, and as pulses of 0.1 to 1 ns inside PH1D. The current from VREFP to
 VREFN through a plate is taken as the smaller of the currents in its two
-switches. On clocks where the bit does not move both designs show 1 to 3.5 uA,
-which is displacement current in the off switch. The worst figures are given
-below.
+switches. On the clocks where the bit moves 4 ns after PH2, both designs show 1
+to 3.5 uA, which is displacement current in the off switch. The worst figures
+are given below, with the largest charge of a clock where it is above this
+level.
 
 .. list-table::
    :header-rows: 1
@@ -429,11 +430,71 @@ below.
      - 4.6 uA
      - 5.8 uA
 
-The extra stage before the moving switch delays the bit-3 plates by 0.1 to 0.3
-ns. At ss_cold they cross mid-swing 0.56 to 0.79 ns after PH1D, against 0.43 to
-0.53 ns before (a scratch run of the dac bench's stimulus).
+After the change no clock carries more than 2.7 fC of this current at any of
+the three corners. The extra stage before the moving switch delays the bit-3
+plates by 0.1 to 0.3 ns. At ss_cold they cross mid-swing 0.56 to 0.75 ns after
+PH1D, against 0.43 to 0.53 ns before (a scratch run of the dac bench's
+stimulus). The settling bench gives integrator 1 13.45 ns at tt and 19.91 ns at
+ss_hot, against 13.28 and 19.72 ns before.
 
-DAC_BENCH_PLACEHOLDER
+The dac bench gives the figures below before and after the change. Nominal
+runs agree within 0.004 % on every bit weight and to all printed digits on the
+charge ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Before
+     - After
+   * - tt, 40 samples, worst weight error as 3 sigma
+     - 0.440 %
+     - 0.506 %
+   * - tt, 40 samples with seed 2, the same
+     - 0.400 %
+     - 0.416 %
+   * - tt, nominal, worst weight error and charge ratio
+     - -0.0004 %, 0.99734
+     - 0.0012 %, 0.99734
+   * - ss_cold, nominal, the same
+     - 0.0002 %, 0.99507
+     - 0.0017 %, 0.99507
+   * - ff_cold, nominal, the same
+     - 0.0011 %, 1.0001
+     - -0.0027 %, 1.0001
+
+The sampled runs draw mismatch in instance order, so the new driver instances
+give every capacitor of a sample another value, and the two 40-sample sets are
+not the same draws. In a scratch run of the bench with mismatch on the
+capacitors alone, where both designs get the same draws, the weights of six
+seeds agreed within 0.002 % and the charge ratios within 0.00002. Mismatch on
+the transistors alone moved the weights by 0.002 % at most.
+
+A 12-clock whole-modulator run at tt with four reset clocks (scratch runner)
+gave the figures below. The run before the change is the baseline made on the
+unchanged design with the same deck, and the analysis times come from a machine
+shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - Newton iterations
+     - 20,484
+     - 20,063
+   * - Accepted and rejected time points
+     - 3,418 and 751
+     - 3,413 and 752
+   * - Analysis time
+     - 486 s
+     - 422 s
+   * - Codes after reset
+     - 6 5 10 11 5 4 9 11 6 5 9 11 5
+     - 6 5 10 11 5 4 9 11 6 5 9 11 5
 
 5.3 Bias supply rejection and start-up
 --------------------------------------

@@ -96,10 +96,9 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Delays in the clock generator are RC ramps and the modulator deck
        saves only the codes and supply currents. The finding held and is
        worse than estimated: over an hour a run on one core (design notes,
-       section 6). The 20-clock timing run at ff_cold has not been made; the
-       time-step stop of section 6.1 came first.
-     - Still open. The modulator bench prints its run time; its rows stand in
-       ``signoff/pending``.
+       section 6). It is carried on as W1 in section 2.
+     - Still open (W1). The modulator bench prints its run time; its rows
+       stand in ``signoff/pending``.
    * - R11
      - Systematic wiring capacitance of the drawn DAC uses up the 1 % budget.
      - Moderate

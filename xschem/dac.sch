@@ -132,7 +132,7 @@ C {lab_pin.sym} 160 520 0 1 {name=l46 sig_type=std_logic lab=gpb_p0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 660 0 0 {name=xgna_n0 VDD=VDDD VSS=VSSD prefix=sg13g2_ }
 C {lab_pin.sym} 60 660 0 0 {name=l47 sig_type=std_logic lab=gpb_p0}
 C {lab_pin.sym} 140 660 0 1 {name=l48 sig_type=std_logic lab=gna_n0}
-T {Unit drive: 0.21 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 740 0 0 0.2 0.2 {}
+T {Unit drive: 0.22 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 740 0 0 0.2 0.2 {}
 T {A switch that precharges a plate stays on while the bit leaves that plate in place.} -560 760 0 0 0.2 0.2 {}
 T {Each first-stage gate reads the bit, its phase and the other switch of its plate} -560 780 0 0 0.2 0.2 {}
 T {through an inverter, so no order of bit and phase edges joins VREFP to VREFN.} -560 800 0 0 0.2 0.2 {}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 160 1220 0 1 {name=l110 sig_type=std_logic lab=gpb_p1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 1360 0 0 {name=xgna_n1 VDD=VDDD VSS=VSSD prefix=sg13g2_ }
 C {lab_pin.sym} 60 1360 0 0 {name=l111 sig_type=std_logic lab=gpb_p1}
 C {lab_pin.sym} 140 1360 0 1 {name=l112 sig_type=std_logic lab=gna_n1}
-T {Unit drive: 0.21 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 1440 0 0 0.2 0.2 {}
+T {Unit drive: 0.22 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 1440 0 0 0.2 0.2 {}
 T {A switch that precharges a plate stays on while the bit leaves that plate in place.} -560 1460 0 0 0.2 0.2 {}
 T {Each first-stage gate reads the bit, its phase and the other switch of its plate} -560 1480 0 0 0.2 0.2 {}
 T {through an inverter, so no order of bit and phase edges joins VREFP to VREFN.} -560 1500 0 0 0.2 0.2 {}
@@ -518,7 +518,7 @@ C {lab_pin.sym} 160 1920 0 1 {name=l182 sig_type=std_logic lab=gpb_p2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 2060 0 0 {name=xgna_n2 VDD=VDDD VSS=VSSD prefix=sg13g2_ }
 C {lab_pin.sym} 60 2060 0 0 {name=l183 sig_type=std_logic lab=gpb_p2}
 C {lab_pin.sym} 140 2060 0 1 {name=l184 sig_type=std_logic lab=gna_n2}
-T {Unit drive: 0.21 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 2140 0 0 0.2 0.2 {}
+T {Unit drive: 0.22 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 2140 0 0 0.2 0.2 {}
 T {A switch that precharges a plate stays on while the bit leaves that plate in place.} -560 2160 0 0 0.2 0.2 {}
 T {Each first-stage gate reads the bit, its phase and the other switch of its plate} -560 2180 0 0 0.2 0.2 {}
 T {through an inverter, so no order of bit and phase edges joins VREFP to VREFN.} -560 2200 0 0 0.2 0.2 {}
@@ -791,7 +791,7 @@ C {lab_pin.sym} 160 2620 0 1 {name=l270 sig_type=std_logic lab=gpb_p3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 2760 0 0 {name=xgna_n3 VDD=VDDD VSS=VSSD prefix=sg13g2_ }
 C {lab_pin.sym} 60 2760 0 0 {name=l271 sig_type=std_logic lab=gpb_p3}
 C {lab_pin.sym} 140 2760 0 1 {name=l272 sig_type=std_logic lab=gna_n3}
-T {Unit drive: 0.21 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 2840 0 0 0.2 0.2 {}
+T {Unit drive: 0.22 ns edges (20 to 80 %) into the 8 um MSB switch at ss, -40 C.} -560 2840 0 0 0.2 0.2 {}
 T {A switch that precharges a plate stays on while the bit leaves that plate in place.} -560 2860 0 0 0.2 0.2 {}
 T {Each first-stage gate reads the bit, its phase and the other switch of its plate} -560 2880 0 0 0.2 0.2 {}
 T {through an inverter, so no order of bit and phase edges joins VREFP to VREFN.} -560 2900 0 0 0.2 0.2 {}
