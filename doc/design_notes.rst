@@ -566,3 +566,14 @@ following the tone (9 10 5 4 10 11 6 4 9 10 6 at tt). They took 1,084 s and
 iterations a clock, or 21 s a clock. At that speed a 434-clock run takes
 about 2.5 hours against the 45-minute budget of a run, so the modulator's
 rows still stop at the bench's limit and stand in ``signoff/pending``.
+
+The time-step stop is not cured at ss_cold. In the CI run of the sign-off
+(the seven long runs side by side) the ss_cold run stopped with a too-small
+time step at 5.847 us, 54 clocks after reset and 3.25 ns after a rising CLK
+edge, where PH2 comes out of its delay, after 35 minutes (24 s a clock). Its
+time step had grown from 65 to 300 ps over the 2.5 ns before, and ngspice
+again named the bias cell's ``vp``. The other six runs were stopped at the 45-minute limit before that
+point could be judged. The loaded stages of section 1.4 keep the step near
+0.2 ns before a phase edge at tt and ff_cold but reach about 0.3 ns at the
+slow corners, so the fix must still shorten the step there or remove the
+long ramp before PH2.

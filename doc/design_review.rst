@@ -207,7 +207,9 @@ W8) in the same form as section 1.
        sharpen stage by stage, so the step is small when the phase edge comes
        (design notes, section 1.4). A bench source forces a time point every
        nanosecond through the supply ramp, where the 5 ns largest step
-       stopped the bias start-up at ss_cold.
+       stopped the bias start-up at ss_cold. Still open at ss_cold: the CI
+       run there stopped 54 clocks after reset, at a PH2 edge that a 0.3 ns
+       step reached (design notes, section 6.3).
      - Short runs of the whole modulator at the four corners (design notes,
        section 6); ``tone_typ`` and ``overload_typ`` once the run fits its
        limit.

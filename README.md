@@ -56,20 +56,25 @@ with the kit's models; none is from the model or an extracted layout yet.
 | OTA phase margin, differential | at least 55 deg | 66.3 deg | ff_cold |
 | OTA phase margin, common mode | at least 55 deg | 62.8 deg | ff_cold |
 | Integrator 1 settling to 0.1 %, from PH1D | at most 28 ns | 19.7 ns | ss_hot |
-| Quantizer offset sigma, lowest comparator, 1.08 V | at most 15 mV | 8.13 mV | 40 samples at tt |
-| DAC worst bit-weight error, 3 sigma (schematic) | at most 1 % | 0.44 % | 40 samples at tt |
+| Quantizer offset sigma, lowest comparator, 1.08 V | at most 15 mV | 8.10 mV | 40 samples at tt |
+| DAC worst bit-weight error, 3 sigma (schematic) | at most 1 % | 0.51 % | 40 samples at tt |
 | Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot |
 | Integrator 1 settling, project row | at most 24 ns | 19.7 ns | ss_hot |
-| Integrator 2 settling, project row | at most 26 ns | 29.1 ns (missed) | ss_hot |
-| Quantizer offset sigma, mid and highest comparators | at most 15 mV | 5.8, 7.7 mV | 40 samples at tt |
+| Integrator 2 settling, project row | at most 26 ns | 29.0 ns (missed) | ss_hot |
+| Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.75, 8.41 mV | 40 samples at tt |
 
-The whole-modulator rows (tone, overload, power) are not met yet: one 434-clock
-transient of the 1,401-transistor loop takes over an hour on one core of the
-build machine, which CI cannot hold at seven corners and samples, and the long
-runs at tt stopped with a too-small time step a few clocks after reset (design
-notes, section 6.1). They stand in
-`signoff/pending` with that reason, as do the model, the calibration engine,
-its flow and the DAC layout, which are not built yet.
+The whole-modulator rows (tone, overload, power, and the project rows
+code_delay and dac_margin) are not met yet. The loop is 1,231 transistors
+(the flash's clock drivers are shared and its SR latches leaner than in the
+first cut). Runs with the 34-clock reset and 10 to 25 counted clocks went
+through at every corner with the codes following the tone, where the first cut
+stopped a few clocks after reset (design notes, sections 1.4 and 6). One clock
+still takes about 21 s of one core with the build machine loaded as in CI, so a
+run needs about 2.5 hours and stops at the bench's 45-minute limit, and in the
+CI run the ss_cold run stopped with a too-small time step 54 clocks after
+reset (design notes, section 6.3). Those rows stand in `signoff/pending` with
+that reason, as do the model, the calibration engine, its flow and the DAC
+layout, which are not built yet.
 
 ## Use
 
@@ -83,9 +88,11 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
 `signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
-`.ci/run` took 22 minutes (60 minutes of CPU). The whole-modulator runs,
-which stop at their 12-minute limit, take 12 of those minutes. `make typical` is
-stopped by the same limit until the whole-modulator transient is faster.
+`.ci/run` on a fresh clone took 53 minutes. The seven whole-modulator runs go
+side by side and take 45 of those minutes: six stop at the bench's 45-minute
+limit and the ss_cold run stopped after 35 minutes with a too-small time step
+(design notes, section 6.3). `make typical` is stopped by the same limit until
+the whole-modulator transient is faster.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
