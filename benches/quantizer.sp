@@ -29,12 +29,10 @@ rqn   vqn_source vqn 10
 xladder vqp vqn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ladder
 
 * ------------------------------------------------------------------------------
-* Clock and reset
+* Clock
 * ------------------------------------------------------------------------------
 vlatch latch_source 0 pulse(0 {vddd} {period/2} 0.3n 0.3n {period/2 - 0.3n} {period})
 rlatch latch_source latch 50
-vrst   rst_source 0 pwl(0 {vddd} 20n {vddd} 20.3n 0)
-rrst   rst_source rst 50
 
 * ------------------------------------------------------------------------------
 * Search
@@ -81,9 +79,9 @@ xflashclock vdd 0 latch clkb clkr flashclock
 
 * The lowest, mid and highest comparators each get their own input driver, so
 * the three searches run side by side on one ladder.
-xlow  vdd 0 inp_low  inn_low  t1  t15 clkb clkr rst 0   q_low  qb_low  comparator
-xmid  vdd 0 inp_mid  inn_mid  t8  t8  clkb clkr rst 0   q_mid  qb_mid  comparator
-xhigh vdd 0 inp_high inn_high t15 t1  clkb clkr 0   rst q_high qb_high comparator
+xlow  vdd 0 inp_low  inn_low  t1  t15 clkb clkr q_low  qb_low  comparator
+xmid  vdd 0 inp_mid  inn_mid  t8  t8  clkb clkr q_mid  qb_mid  comparator
+xhigh vdd 0 inp_high inn_high t15 t1  clkb clkr q_high qb_high comparator
 
 * The other 12 comparators of the flash load CLKB and CLKR. Their devices on
 * those nets (sizes as in the comparator) are drawn here 12 times over, with
@@ -93,7 +91,7 @@ vrest rest_source 0 {common}
 rrest rest_source rest 50
 xrest_tail   rest_tail clkb vdd  vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=24
 xrest_pair   0         rest rest_tail vdd sg13_lv_pmos w=3u l=1u ng=1 m=48
-xrest_dummy  clkb      rest clkb vdd sg13_lv_pmos w=1.5u l=1u ng=1 m=48
+xrest_kick   rest      clkb cap_cmim w=4u l=4u m=48
 xrest_reset  0         clkb 0    0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=24
 xrest_hold   0         clkr 0    0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=24
 
@@ -105,10 +103,13 @@ xwire_inn_mid  inn_mid  0 cparasitic c=30f
 xwire_inp_high inp_high 0 cparasitic c=30f
 xwire_inn_high inn_high 0 cparasitic c=30f
 
-* encoder input and wire
-xload_low  q_low  0 cap_cmim w=2u l=2u
-xload_mid  q_mid  0 cap_cmim w=2u l=2u
-xload_high q_high 0 cap_cmim w=2u l=2u
+* encoder inputs and wire, on both latch outputs
+xload_low   q_low   0 cap_cmim w=2u l=2u
+xload_mid   q_mid   0 cap_cmim w=2u l=2u
+xload_high  q_high  0 cap_cmim w=2u l=2u
+xloadb_low  qb_low  0 cap_cmim w=2u l=2u
+xloadb_mid  qb_mid  0 cap_cmim w=2u l=2u
+xloadb_high qb_high 0 cap_cmim w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Run and figures

@@ -214,7 +214,30 @@ run of OTA 1 alone, outside the benches).
 
 The first SR latch loaded OX and OY differently depending on Q, so an input
 20 mV past the threshold kept the old decision. OX and OY then drove equal
-o21ai loads, and now drive equal nor2 loads (4.6).
+o21ai loads, and later equal nor2 loads whose outputs were high in either latch
+state (4.6).
+
+The latch is now two cross-coupled nor2 driven by OX and OY (4.7). The nor2 on
+the side that last lost has its output high, and that output starts to fall
+while OX and OY rise together before the decision. Its gate-drain capacitance
+holds that side back, which favours a repeat of the last decision. The
+following table gives the thresholds found when every search step follows a
+decision forced by 100 mV either way (scratch copy of the quantizer bench, tt,
+no mismatch, 0.06 mV resolution).
+
+===========================  ==========  ==========  ==========
+Threshold shift              Lowest      Mid         Highest
+===========================  ==========  ==========  ==========
+after a high decision        2.93 mV     1.93 mV     1.18 mV
+after a low decision         -1.18 mV    -1.93 mV    -2.93 mV
+hysteresis                   4.1 mV      3.9 mV      4.1 mV
+hysteresis, nor2 and nand2   0.13 mV     0.12 mV     0.13 mV
+===========================  ==========  ==========  ==========
+
+The last row is the latch of 4.6 in the same deck. About 4 mV is 8 % of the
+50 mV step between thresholds. The loop shapes it like quantization error, but
+the binary search of the quantizer bench now ends anywhere within that band,
+so each offset it reports can lie up to 2 mV from the middle of the band.
 
 4.2 Offset
 ----------
@@ -233,8 +256,9 @@ drains (10 to 16 mV) were dropped.
 
 The tail nodes swing about 0.5 V at the latch edge and kicked the end
 comparators' thresholds by 8 to 25 mV. Dummy PMOS on the input gates, driven by
-CLKB and sized half the input devices, bring this within 2 mV in the quantizer
-bench (3.1 mV with the reset hold of 4.5). In the whole flash the 15
+CLKB and sized half the input devices, brought this within 2 mV in the quantizer
+bench (3.1 mV with the reset hold of 4.5). They are now cap_cmim of 4 x 4 um
+from CLKB to each gate (4.7). In the whole flash the 15
 comparators kick INP and INN together; with an OTA-like drive (500 ohm, 1 pF)
 the lowest comparator moved by 1.4 to 15 mV over the corners (scratch runs of
 spice/quantizer.sp alone). This stays open until
@@ -243,10 +267,11 @@ the whole-modulator runs show it with OTA 3.
 4.4 Decision time
 -----------------
 
-At 1.08 V and -40 C the decision takes 2.05 ns at 1 mV against the plan's
+At 1.08 V and -40 C the decision takes 2.31 ns at 1 mV against the plan's
 1.5 ns, because Vtn + Vtp is nearly the supply and the tails are narrow (4.5).
-The encoder adds 0.80 ns, so the pair takes about 2.9 ns of the 7 ns between
-the latch and PH1D there.
+It was 2.05 ns with the latch and dummies of 4.6. In the 12-clock run at
+ss_cold of 4.7 the codes settled at most 3.13 ns after the falling CLK edge and
+the last code-bit move came at least 5.35 ns before PH1D.
 
 4.5 Reset dip below VSS
 -----------------------
@@ -288,7 +313,8 @@ offset_mv, after               1.31        3.06        2.93        -2.31
 
 Over 40 mismatch samples at tt and 1.08 V the offset sigmas of the lowest, mid
 and highest comparators are 8.10, 7.75 and 8.41 mV, against 8.13, 5.8 and
-7.7 mV before, and the dip lies between -77 and -57 mV.
+7.7 mV before, and the dip lies between -77 and -57 mV. The flash of 4.7
+changes these figures, and its table gives them.
 
 4.6 Flash run time
 ------------------
@@ -329,6 +355,119 @@ unchanged, because the 15 comparators already switched at the same instants,
 and in both runs the smallest step of each clock falls 0.2 ns after a CLK edge
 (13.4 ps after the falling edge, 14.7 ps after the rising one, where the flash
 does not switch), so the dip of 4.5 did not set it.
+
+4.7 Flash run time, second cut
+------------------------------
+
+After 4.6 the flash was still 616 of the loop's 1,231 transistors. Each
+comparator carried 16 transistors of SR latch and preset and four dummy PMOS,
+and the encoder put up to seven gate stages in series after a decision (the
+input inverter of nand2b, nand2 or nand4, then two xor2 of two stages each).
+The following changes were made.
+
+* The SR latch is two cross-coupled nor2 driven directly by OX and OY, which
+  are low in reset and of which exactly one rises at the decision. OX and OY
+  drive pin A of their nor2, whose PMOS sits next to VDD and is on in both
+  latch states. The SET and CLR inputs and the preset are gone, and 4.8 gives
+  the reset code. This latch has the hysteresis given in 4.1.
+* The kick dummies are cap_cmim of 4 x 4 um (about 25 fF) from CLKB to each
+  gate. Without them the end comparators' thresholds moved outwards by 6.6 mV.
+  Capacitors of 2 x 2, 3 x 3 and 4 x 4 um left 4.6, 2.3 and -0.3 mV of that
+  move against the dummies (middle of the hysteresis band, tt, no mismatch).
+  A linear capacitor couples over the whole CLKB swing and the dummy channel
+  only over its upper part, so the capacitor is larger than the dummy's gate.
+  The common-mode charge that the flash puts on INP and INN at each edge is
+  therefore larger too, by estimate about three times, and the kickback item
+  of 4.3 must be judged with these capacitors.
+* CLKB is driven by three inv_16, because the capacitors load it at all times.
+  With two, the decision at tt took 1.40 ns and the dip reached -96 mV.
+* The encoder takes each code bit straight from the latches' Q and QB as a sum
+  of products, so no inverter is needed. B3 and B2 take one level (nand2,
+  a221oi), B1 two (a22oi and a21oi, then a21oi) and B0 three (seven nor2 that
+  decode the odd codes, two nor4, then a21oi). It has 86 transistors.
+
+A single comparator in error next-but-one to the transition (a bubble) gives a
+code within one of the number of ones, checked on every code with a model of
+the gates. The Gray encoder of 4.6 gave up to two codes of error for the same
+bubbles.
+
+The following table gives the transistor counts.
+
+=====================  ==========  ==========
+Cell                   4.6         now
+=====================  ==========  ==========
+comparator             34          22
+flashclock             8           10
+encoder                98          86
+flash                  616         426
+loop                   1,231       1,041
+=====================  ==========  ==========
+
+The next table gives the quantizer bench without mismatch at each corner.
+The values before are those of the table in 4.5. The offsets without mismatch
+lie within the hysteresis band of 4.1, so their sign and size say little.
+
+=============================  ==========  ==========  ==========  ==========
+Figure                         tt          ss_cold     ss_hot      ff_cold
+=============================  ==========  ==========  ==========  ==========
+dip_mv, before                 -73         -47         -57         -103
+dip_mv, now                    -85         -52         -58         -112
+delay_ns, before               1.24        2.05        1.90        0.81
+delay_ns, now                  1.33        2.31        2.16        0.88
+offset_mv, now                 2.68        -2.68       1.18        -1.31
+offset_mid_mv, now             -1.31       -1.06       1.18        -2.68
+offset_high_mv, now            -2.68       2.68        -1.18       1.31
+=============================  ==========  ==========  ==========  ==========
+
+Over 40 mismatch samples at tt and 1.08 V the offset sigmas of the lowest, mid
+and highest comparators are 8.38, 5.82 and 7.77 mV, against 8.10, 7.75 and
+8.41 mV before, and the dip lies between -94 and -58 mV.
+The bench now loads QB as well as Q with 2 x 2 um of cap_cmim, because the
+encoder reads both.
+
+Whole-modulator runs at tt and ss_cold with 4 reset clocks and 12 counted
+clocks (scratch runner, the bench's own deck) gave the figures below. The run
+before the change was made on the design of 4.6 on another day. The runs after
+it shared the machine with up to six other ngspice runs (load average 12 to
+15 on 8 cores), so their CPU times are high.
+
+=============================  ==============  ==============  ==============
+Figure                         tt, before      tt, now         ss_cold, now
+=============================  ==============  ==============  ==============
+CPU time                       298 s           290 s           313 s
+accepted time points           4,395           4,368           4,378
+rejected time points           983             926             921
+Newton iterations              23,388          23,059          24,608
+codes settled after CLK falls  1.99 ns         1.90 ns         3.13 ns
+last code-bit move to PH1D     3.26 ns         3.44 ns         5.35 ns
+=============================  ==============  ==============  ==============
+
+The codes after reset are 6 5 10 11 6 4 9 10 6 4 10 11 5 at tt and
+6 5 10 11 5 4 9 11 6 5 9 11 5 at ss_cold, the 4 MHz tone, against
+6 5 10 11 5 4 9 11 6 5 9 11 5 before.
+
+The number of time points did not fall. The codes settle within 2 ns of the
+falling CLK edge, where the clock generator's chains for LATCH, PH2 falling and
+PH1 rising already hold the step between 13 and 110 ps, so the encoder's levels
+add few time points of their own. In the tt runs the points of the first
+0.65 ns after the falling CLK edge are the same in both (13.6 a clock), and
+from there to 2 ns after the edge there are 17.4 a clock against 18.7 before.
+The saving is therefore in the cost of each Newton iteration, which follows the
+transistor count and should fall by about 16 % on an equally loaded machine.
+Under the heavier load of the runs after the change the matrix load took
+11.3 ms an iteration against 11.6 ms before, so these runs do not show it.
+
+4.8 Mid code in reset
+---------------------
+
+The comparators' SR latches used to be preset to the mid code while RST was
+high. The encoder now forces its outputs to code 8 (B3 high, B2 to B0 low)
+while RST is high, through RST on one input of each output gate and an inverter
+for B3. After RST falls at the start of phase 2 the code follows the last
+decision made in reset until the first latch at the end of phase 2, and no DAC
+charge is taken in that time. In both runs of 4.7 the code was 8 at every
+rising CLK edge of the reset after the supply ramp, and from the release of RST
+to the next latch.
 
 5 DAC and bias
 ==============

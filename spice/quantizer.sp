@@ -17,28 +17,34 @@ xflashclock VDD VSS LATCH CLKB CLKR flashclock
 * Comparators
 * ------------------------------------------------------------------------------
 * Comparator k compares against TAPk and TAP(16-k), a threshold of
-* (2k - 16) x 25 mV. Reset sets comparators 1 to 8 and clears 9 to 15, the
-* mid code 8.
-xcmp1  VDD VSS INP INN TAP1  TAP15 CLKB CLKR RST VSS THERM1  THERMB1  comparator
-xcmp2  VDD VSS INP INN TAP2  TAP14 CLKB CLKR RST VSS THERM2  THERMB2  comparator
-xcmp3  VDD VSS INP INN TAP3  TAP13 CLKB CLKR RST VSS THERM3  THERMB3  comparator
-xcmp4  VDD VSS INP INN TAP4  TAP12 CLKB CLKR RST VSS THERM4  THERMB4  comparator
-xcmp5  VDD VSS INP INN TAP5  TAP11 CLKB CLKR RST VSS THERM5  THERMB5  comparator
-xcmp6  VDD VSS INP INN TAP6  TAP10 CLKB CLKR RST VSS THERM6  THERMB6  comparator
-xcmp7  VDD VSS INP INN TAP7  TAP9  CLKB CLKR RST VSS THERM7  THERMB7  comparator
-xcmp8  VDD VSS INP INN TAP8  TAP8  CLKB CLKR RST VSS THERM8  THERMB8  comparator
-xcmp9  VDD VSS INP INN TAP9  TAP7  CLKB CLKR VSS RST THERM9  THERMB9  comparator
-xcmp10 VDD VSS INP INN TAP10 TAP6  CLKB CLKR VSS RST THERM10 THERMB10 comparator
-xcmp11 VDD VSS INP INN TAP11 TAP5  CLKB CLKR VSS RST THERM11 THERMB11 comparator
-xcmp12 VDD VSS INP INN TAP12 TAP4  CLKB CLKR VSS RST THERM12 THERMB12 comparator
-xcmp13 VDD VSS INP INN TAP13 TAP3  CLKB CLKR VSS RST THERM13 THERMB13 comparator
-xcmp14 VDD VSS INP INN TAP14 TAP2  CLKB CLKR VSS RST THERM14 THERMB14 comparator
-xcmp15 VDD VSS INP INN TAP15 TAP1  CLKB CLKR VSS RST THERM15 THERMB15 comparator
+* (2k - 16) x 25 mV. The encoder reads Q, QB or both of each comparator, as
+* its terms need, and leaves the rest open.
+xcmp1  VDD VSS INP INN TAP1  TAP15 CLKB CLKR THERM1  THERMB1  comparator
+xcmp2  VDD VSS INP INN TAP2  TAP14 CLKB CLKR THERM2  THERMB2  comparator
+xcmp3  VDD VSS INP INN TAP3  TAP13 CLKB CLKR THERM3  THERMB3  comparator
+xcmp4  VDD VSS INP INN TAP4  TAP12 CLKB CLKR THERM4  THERMB4  comparator
+xcmp5  VDD VSS INP INN TAP5  TAP11 CLKB CLKR THERM5  THERMB5  comparator
+xcmp6  VDD VSS INP INN TAP6  TAP10 CLKB CLKR THERM6  THERMB6  comparator
+xcmp7  VDD VSS INP INN TAP7  TAP9  CLKB CLKR THERM7  THERMB7  comparator
+xcmp8  VDD VSS INP INN TAP8  TAP8  CLKB CLKR THERM8  THERMB8  comparator
+xcmp9  VDD VSS INP INN TAP9  TAP7  CLKB CLKR THERM9  THERMB9  comparator
+xcmp10 VDD VSS INP INN TAP10 TAP6  CLKB CLKR THERM10 THERMB10 comparator
+xcmp11 VDD VSS INP INN TAP11 TAP5  CLKB CLKR THERM11 THERMB11 comparator
+xcmp12 VDD VSS INP INN TAP12 TAP4  CLKB CLKR THERM12 THERMB12 comparator
+xcmp13 VDD VSS INP INN TAP13 TAP3  CLKB CLKR THERM13 THERMB13 comparator
+xcmp14 VDD VSS INP INN TAP14 TAP2  CLKB CLKR THERM14 THERMB14 comparator
+xcmp15 VDD VSS INP INN TAP15 TAP1  CLKB CLKR THERM15 THERMB15 comparator
 
 * ------------------------------------------------------------------------------
 * Encoder
 * ------------------------------------------------------------------------------
-xencoder VDDD VSSD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 B0 B1 B2 B3 encoder
+* The encoder holds the mid code 8 while RST is high. After RST falls the
+* code follows the last decision, which no DAC charge uses before the next
+* latch.
+xencoder VDDD VSSD RST
++ THERM2 THERM4 THERM6 THERM8 THERM10 THERM12 THERM14 THERM15
++ THERMB1 THERMB3 THERMB4 THERMB5 THERMB7 THERMB8 THERMB9 THERMB11 THERMB12 THERMB13
++ B0 B1 B2 B3 encoder
 
 * ------------------------------------------------------------------------------
 * Wire loads
