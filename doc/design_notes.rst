@@ -376,15 +376,36 @@ The following changes were made.
   move against the dummies (middle of the hysteresis band, tt, no mismatch).
   A linear capacitor couples over the whole CLKB swing and the dummy channel
   only over its upper part, so the capacitor is larger than the dummy's gate.
-  The common-mode charge that the flash puts on INP and INN at each edge is
-  therefore larger too, by estimate about three times, and the kickback item
-  of 4.3 must be judged with these capacitors.
+  The charge that the flash puts on its inputs and taps at each edge is
+  therefore larger too (next table), and the kickback item of 4.3 must be
+  judged with these capacitors.
 * CLKB is driven by three inv_16, because the capacitors load it at all times.
   With two, the decision at tt took 1.40 ns and the dip reached -96 mV.
 * The encoder takes each code bit straight from the latches' Q and QB as a sum
   of products, so no inverter is needed. B3 and B2 take one level (nand2,
   a221oi), B1 two (a22oi and a21oi, then a21oi) and B0 three (seven nor2 that
   decode the odd codes, two nor4, then a21oi). It has 86 transistors.
+
+The following table gives the kick at the latch edge in whole-modulator runs at
+tt with 4 reset clocks and 3 counted clocks (scratch runner, the flash of this
+note with each compensation, and two inv_16 for CLKB with the dummies). Each
+figure is the largest move from 0.3 ns
+before the falling CLKB edge to 1.5 ns after it, over the 4 edges after reset.
+
+=============================  ==========  ==========  ==========  ==========
+Figure                         none        dummies     2 x 2 um    4 x 4 um
+=============================  ==========  ==========  ==========  ==========
+INP and INN, common mode       -1 mV       -127 mV     -94 mV      -246 mV
+INP less INN                   37 mV       22 mV       35 mV       40 mV
+TAP1                           24 mV       33 mV       17 mV       60 mV
+TAP15                          14 mV       18 mV       20 mV       65 mV
+=============================  ==========  ==========  ==========  ==========
+
+So the input pairs alone kick the inputs little in common mode, and most of the
+common-mode kick comes from the compensation. Capacitors of 2 x 2 um put about
+the dummies' charge on the inputs, but in the quantizer bench they leave 4.6 mV
+of the end comparators' threshold move. The choice between the two sizes waits
+for the kickback item, judged with OTA 3.
 
 A single comparator in error next-but-one to the transition (a bubble) gives a
 code within one of the number of ones, checked on every code with a model of
