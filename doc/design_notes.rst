@@ -450,7 +450,7 @@ Whole-modulator runs at tt and ss_cold with 4 reset clocks and 12 counted
 clocks (scratch runner, the bench's own deck) gave the figures below. The run
 before the change was made on the design of 4.6 on another day. The runs after
 it shared the machine with up to six other ngspice runs (load average 12 to
-15 on 8 cores), so their CPU times are high.
+15 on 8 cores).
 
 =============================  ==============  ==============  ==============
 Figure                         tt, before      tt, now         ss_cold, now
@@ -473,10 +473,12 @@ PH1 rising already hold the step between 13 and 110 ps, so the encoder's levels
 add few time points of their own. In the tt runs the points of the first
 0.65 ns after the falling CLK edge are the same in both (13.6 a clock), and
 from there to 2 ns after the edge there are 17.4 a clock against 18.7 before.
-The saving is therefore in the cost of each Newton iteration, which follows the
-transistor count and should fall by about 16 % on an equally loaded machine.
-Under the heavier load of the runs after the change the matrix load took
-11.3 ms an iteration against 11.6 ms before, so these runs do not show it.
+The cost of each Newton iteration hardly fell either. The tt run was repeated
+with the machine less loaded (load average 4 to 5) and took 293 s with the
+same points and iterations, and its matrix load took 11.5 ms an iteration
+against 11.6 ms before. So 16 % fewer transistors saved about 1 % of the
+device load. Most of the removed transistors are logic that sits still between
+edges, and why they cost so little was not established.
 
 4.8 Mid code in reset
 ---------------------
