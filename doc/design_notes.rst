@@ -473,12 +473,16 @@ PH1 rising already hold the step between 13 and 110 ps, so the encoder's levels
 add few time points of their own. In the tt runs the points of the first
 0.65 ns after the falling CLK edge are the same in both (13.6 a clock), and
 from there to 2 ns after the edge there are 17.4 a clock against 18.7 before.
-The cost of each Newton iteration hardly fell either. The tt run was repeated
-with the machine less loaded (load average 4 to 5) and took 293 s with the
-same points and iterations, and its matrix load took 11.5 ms an iteration
-against 11.6 ms before. So 16 % fewer transistors saved about 1 % of the
-device load. Most of the removed transistors are logic that sits still between
-edges, and why they cost so little was not established.
+The saving is in the cost of each Newton iteration, and the whole-modulator
+runs do not show it. The tt run was repeated with the machine less loaded
+(load average 4 to 5) and took 293 s with the same points and iterations, and
+its matrix load took 11.5 ms an iteration against 11.6 ms in the run before
+the change, which was made on another day. The flash was therefore compared
+alone, old and new side by side on the same machine (scratch deck of
+spice/quantizer.sp, tt, a 4 MHz input through 500 ohm and 1 pF, 10 clocks).
+Its matrix load took 6.68 ms an iteration before and 4.82 ms now, 28 % less,
+which is about 1.9 ms of the loop's 11.6 ms. Runs made on different days or
+under different loads are therefore not fit to show a change of this size.
 
 4.8 Mid code in reset
 ---------------------
