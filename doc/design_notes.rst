@@ -481,8 +481,8 @@ the change, which was made on another day. The flash was therefore compared
 alone, old and new side by side on the same machine (scratch deck of
 spice/quantizer.sp, tt, a 4 MHz input through 500 ohm and 1 pF, 10 clocks).
 Its matrix load took 6.68 ms an iteration before and 4.82 ms now, 28 % less,
-which is about 1.9 ms of the loop's 11.6 ms. Runs made on different days or
-under different loads are therefore not fit to show a change of this size.
+which is about 1.9 ms of the loop's 11.6 ms. Whole-modulator runs made on
+different days or under different loads cannot resolve a change of this size.
 
 4.8 Mid code in reset
 ---------------------
