@@ -508,6 +508,117 @@ ngspice put at ``vp``, just after reset. 1 pF from ``vp`` to VDD and from ``vn``
 to VSS were added to hold both gates against supply steps; the stop remained,
 because its cause was in the clock generator (section 1.4).
 
+5.4 Driver and dither gate count
+--------------------------------
+
+Device evaluation takes most of the whole-modulator run time, so the DAC
+drivers and the dither gates of integrator 3 were checked for transistors and
+gate stages that their function does not need.
+
+The dither gates were six and2 cells and two inverters, 40 transistors. Each
+and2 is now a nor2 of the inverted enable and the inverted sign (the sign
+itself on the N side), with one inverter for each of DAMP0 to DAMP2. The
+function is the same in 34 transistors, and an idle plate is still held at
+VSSD. A nand2 form with the sign inputs crossed between the sides needs only
+28, but with the enables low it holds the dither plates (about 0.29 pF a side)
+at VDDD, which couples the digital supply into the summing nodes, so it was
+dropped.
+
+The DAC drivers of 5.2 are unchanged. Each bit needs eight gate nets, because
+a PMOS to VREFP and an NMOS to VREFN that switch together on opposite sides
+need opposite gate levels. Each of the four first-stage gates needs its phase,
+the bit and the other switch of its plate, and the inverters that give the
+N side its gates are the interlock inputs. The two variants below were
+simulated and dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Variant
+     - Driver transistors
+     - Result
+   * - PH1D-side gates without the bit (nor2 and nand2 for nor3 and nand3)
+     - 116
+     - A bit that rose 0.2 ns after PH1D rose joined VREFP to VREFN by 69.5 uA
+       (9.1 fC) at tt, and a 0.2 ns pulse by 63 uA, in the shoot-through deck
+       of 5.2.
+   * - Both pairs of a bit decoded alike from the inverted bit, so every
+       switch is at most two gates from PH1D
+     - 138
+     - 4,384 accepted points and 23,304 Newton iterations in the 12-clock run
+       at tt, against 4,400 and 23,422 with the drivers of 5.2.
+
+Without the bit, the gate that a late bit races is turned off only through the
+interlock, so both switches of a plate conduct for about a gate delay. The
+drivers switch among the clock generator's and the OTAs' edges, so their depth
+adds few time points of its own.
+
+The loop is now 1,225 transistors against 1,231. Scratch runs of the modulator
+bench's deck with 12 counted clocks gave the figures below. Analysis times come
+from a machine shared with other runs, so only the points and iterations
+compare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 20 14 12 22
+
+   * - Run
+     - Reset clocks
+     - Accepted and rejected points
+     - Newton iterations
+     - Analysis time
+     - Codes after reset
+   * - tt, before
+     - 4
+     - 4,395 and 983
+     - 23,388
+     - 298 s
+     - 6 5 10 11 5 4 9 11 6 5 9 11 5
+   * - tt, after
+     - 4
+     - 4,387 and 970
+     - 23,325
+     - 329 s
+     - 6 5 10 11 5 4 9 11 6 5 9 11 5
+   * - ss_cold, before
+     - 4
+     - 4,433 and 994
+     - 24,901
+     - 594 s
+     - 6 5 10 11 6 4 9 11 5 5 9 11 5
+   * - ss_cold, after
+     - 4
+     - stopped at 0.752 us
+     -
+     -
+     -
+   * - ss_cold, before
+     - 5
+     - 4,585 and 1,043
+     - 25,827
+     - 381 s
+     - 5 10 11 6 4 9 11 6 5 9 11 5 4
+   * - ss_cold, after
+     - 5
+     - 4,591 and 1,047
+     - 25,902
+     - 413 s
+     - 5 10 11 6 4 9 11 6 5 9 11 5 4
+
+The ss_cold run with 4 reset clocks stopped with a too-small time step 1.9 ns
+after a falling CLK edge, three clocks after reset, and ngspice again named the
+bias cell's ``vp``. With 5 reset clocks both designs went through with the same
+codes, which points to the clock generator's hazard of 6.3 met on another step
+sequence rather than to the new gates. The gain in run time is about the 0.5 %
+of the transistors, because the points and iterations moved by less than their
+spread between runs.
+
+The dac bench gave the figures of 5.2 again (0.506 % as 3 sigma of 40 samples
+at tt, and 0.0017 % and -0.0027 % nominal at ss_cold and ff_cold, with charge
+ratios of 0.99507 and 1.0001). The settling bench gives integrators 1 and 2
+13.48 and 18.47 ns at tt, against 13.45 ns for integrator 1 in 5.2.
+
 6 Whole-modulator run time
 ==========================
 

@@ -40,6 +40,16 @@ T {holds the feedforward switch on outside reset} -140 -740 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 -700 0 0 {name=xsn VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {lab_pin.sym} 60 -700 0 0 {name=l26 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} 140 -700 0 1 {name=l27 sig_type=std_logic lab=dsignn}
+T {enable inverters, shared by both sides} 360 -740 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 -700 0 0 {name=xdn0 VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 360 -700 0 0 {name=ldn0a sig_type=std_logic lab=DAMP0}
+C {lab_pin.sym} 440 -700 0 1 {name=ldn0b sig_type=std_logic lab=dampn0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 -700 0 0 {name=xdn1 VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 660 -700 0 0 {name=ldn1a sig_type=std_logic lab=DAMP1}
+C {lab_pin.sym} 740 -700 0 1 {name=ldn1b sig_type=std_logic lab=dampn1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 -700 0 0 {name=xdn2 VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 960 -700 0 0 {name=ldn2a sig_type=std_logic lab=DAMP2}
+C {lab_pin.sym} 1040 -700 0 1 {name=ldn2b sig_type=std_logic lab=dampn2}
 T {side P} -300 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=MA1p l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l28 sig_type=std_logic lab=X1P}
@@ -133,24 +143,27 @@ C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CEp model=cap_cmim w=24.95u l=24.9
 C {lab_pin.sym} 1100 270 0 1 {name=l92 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 1100 330 0 1 {name=l93 sig_type=std_logic lab=fap}
 T {feedforward 0.94 pF} 1160 260 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -200 500 0 0 {name=xd0p VDD=VDDD VSS=VSSD prefix=sg13g2_}
-C {lab_pin.sym} -260 480 0 0 {name=l94 sig_type=std_logic lab=DAMP0}
-C {lab_pin.sym} -260 520 0 0 {name=l95 sig_type=std_logic lab=DSIGN}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -200 500 0 0 {name=xd0p VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} -260 480 0 0 {name=l94 sig_type=std_logic lab=dampn0}
+C {lab_pin.sym} -260 520 0 0 {name=l95 sig_type=std_logic lab=dsignn}
 C {lab_pin.sym} -140 500 0 1 {name=l96 sig_type=std_logic lab=dd0p}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CT0p model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l97 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 530 0 1 {name=l98 sig_type=std_logic lab=dd0p}
 T {dither 1, 2 and 4 levels at 1.2 V} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 100 500 0 0 {name=xd1p VDD=VDDD VSS=VSSD prefix=sg13g2_}
-C {lab_pin.sym} 40 480 0 0 {name=l99 sig_type=std_logic lab=DAMP1}
-C {lab_pin.sym} 40 520 0 0 {name=l100 sig_type=std_logic lab=DSIGN}
+T {nor2 of the inverted enable and the inverted sign (the sign itself on the N side).} -260 380 0 0 0.2 0.2 {}
+T {An idle plate is held at VSSD to keep the digital supply off the summing nodes.} -260 400 0 0 0.2 0.2 {}
+T {Unit drive: the largest plate (0.17 pF) settles well within a phase.} -260 420 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 500 0 0 {name=xd1p VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 40 480 0 0 {name=l99 sig_type=std_logic lab=dampn1}
+C {lab_pin.sym} 40 520 0 0 {name=l100 sig_type=std_logic lab=dsignn}
 C {lab_pin.sym} 160 500 0 1 {name=l101 sig_type=std_logic lab=dd1p}
 C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CT1p model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 1 {name=l102 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 300 530 0 1 {name=l103 sig_type=std_logic lab=dd1p}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 500 0 0 {name=xd2p VDD=VDDD VSS=VSSD prefix=sg13g2_}
-C {lab_pin.sym} 340 480 0 0 {name=l104 sig_type=std_logic lab=DAMP2}
-C {lab_pin.sym} 340 520 0 0 {name=l105 sig_type=std_logic lab=DSIGN}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 500 0 0 {name=xd2p VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 340 480 0 0 {name=l104 sig_type=std_logic lab=dampn2}
+C {lab_pin.sym} 340 520 0 0 {name=l105 sig_type=std_logic lab=dsignn}
 C {lab_pin.sym} 460 500 0 1 {name=l106 sig_type=std_logic lab=dd2p}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CT2p model=cap_cmim w=10.49u l=10.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 1 {name=l107 sig_type=std_logic lab=SUMP}
@@ -262,23 +275,23 @@ C {lab_pin.sym} 920 1400 0 1 {name=l186 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 1400 0 0 {name=CEn model=cap_cmim w=24.95u l=24.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1370 0 1 {name=l187 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1100 1430 0 1 {name=l188 sig_type=std_logic lab=fan}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -200 1600 0 0 {name=xd0n VDD=VDDD VSS=VSSD prefix=sg13g2_}
-C {lab_pin.sym} -260 1580 0 0 {name=l189 sig_type=std_logic lab=DAMP0}
-C {lab_pin.sym} -260 1620 0 0 {name=l190 sig_type=std_logic lab=dsignn}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -200 1600 0 0 {name=xd0n VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} -260 1580 0 0 {name=l189 sig_type=std_logic lab=dampn0}
+C {lab_pin.sym} -260 1620 0 0 {name=l190 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} -140 1600 0 1 {name=l191 sig_type=std_logic lab=dd0n}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CT0n model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l192 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 0 1630 0 1 {name=l193 sig_type=std_logic lab=dd0n}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 100 1600 0 0 {name=xd1n VDD=VDDD VSS=VSSD prefix=sg13g2_}
-C {lab_pin.sym} 40 1580 0 0 {name=l194 sig_type=std_logic lab=DAMP1}
-C {lab_pin.sym} 40 1620 0 0 {name=l195 sig_type=std_logic lab=dsignn}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 1600 0 0 {name=xd1n VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 40 1580 0 0 {name=l194 sig_type=std_logic lab=dampn1}
+C {lab_pin.sym} 40 1620 0 0 {name=l195 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} 160 1600 0 1 {name=l196 sig_type=std_logic lab=dd1n}
 C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CT1n model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1570 0 1 {name=l197 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 300 1630 0 1 {name=l198 sig_type=std_logic lab=dd1n}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 1600 0 0 {name=xd2n VDD=VDDD VSS=VSSD prefix=sg13g2_}
-C {lab_pin.sym} 340 1580 0 0 {name=l199 sig_type=std_logic lab=DAMP2}
-C {lab_pin.sym} 340 1620 0 0 {name=l200 sig_type=std_logic lab=dsignn}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 1600 0 0 {name=xd2n VDD=VDDD VSS=VSSD prefix=sg13g2_}
+C {lab_pin.sym} 340 1580 0 0 {name=l199 sig_type=std_logic lab=dampn2}
+C {lab_pin.sym} 340 1620 0 0 {name=l200 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} 460 1600 0 1 {name=l201 sig_type=std_logic lab=dd2n}
 C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CT2n model=cap_cmim w=10.49u l=10.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1570 0 1 {name=l202 sig_type=std_logic lab=SUMN}
