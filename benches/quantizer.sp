@@ -91,7 +91,7 @@ vrest rest_source 0 {common}
 rrest rest_source rest 50
 xrest_tail   rest_tail clkb vdd  vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=24
 xrest_pair   0         rest rest_tail vdd sg13_lv_pmos w=3u l=1u ng=1 m=48
-xrest_kick   rest      clkb cap_cmim w=4u l=4u m=48
+xrest_dummy  clkb      rest clkb vdd sg13_lv_pmos w=1.5u l=1u ng=1 m=48
 xrest_reset  0         clkb 0    0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=24
 xrest_hold   0         clkr 0    0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=24
 

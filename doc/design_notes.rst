@@ -217,27 +217,28 @@ The first SR latch loaded OX and OY differently depending on Q, so an input
 o21ai loads, and later equal nor2 loads whose outputs were high in either latch
 state (4.6).
 
-The latch is now two cross-coupled nor2 driven by OX and OY (4.7). The nor2 on
-the side that last lost has its output high, and that output starts to fall
-while OX and OY rise together before the decision. Its gate-drain capacitance
-holds that side back, which favours a repeat of the last decision. The
-following table gives the thresholds found when every search step follows a
-decision forced by 100 mV either way (scratch copy of the quantizer bench, tt,
-no mismatch, 0.06 mV resolution).
+A latch of two cross-coupled nor2 driven directly by OX and OY was tried for
+the run time (4.7). The nor2 on the side that last lost has its output high,
+and that output starts to fall while OX and OY rise together before the
+decision. Its gate-drain capacitance holds that side back, which favours a
+repeat of the last decision. OX and OY therefore drive one inv_1 each, and the
+two inverters drive a nand2 latch, so the load on OX and OY does not depend on
+the latch state. The following table gives the thresholds found when every
+search step follows a decision forced by 100 mV either way (scratch copy of
+the quantizer bench, tt, no mismatch, 0.06 mV resolution).
 
 ===========================  ==========  ==========  ==========
 Threshold shift              Lowest      Mid         Highest
 ===========================  ==========  ==========  ==========
-after a high decision        2.93 mV     1.93 mV     1.18 mV
-after a low decision         -1.18 mV    -1.93 mV    -2.93 mV
-hysteresis                   4.1 mV      3.9 mV      4.1 mV
-hysteresis, nor2 and nand2   0.13 mV     0.12 mV     0.13 mV
+nor2 latch, after a high     2.93 mV     1.93 mV     1.18 mV
+nor2 latch, after a low      -1.18 mV    -1.93 mV    -2.93 mV
+nor2 latch, hysteresis       4.1 mV      3.9 mV      4.1 mV
+inverters and nand2 latch    0.00 mV     0.12 mV     0.00 mV
 ===========================  ==========  ==========  ==========
 
-The last row is the latch of 4.6 in the same deck. About 4 mV is 8 % of the
-50 mV step between thresholds. The loop shapes it like quantization error, but
-the binary search of the quantizer bench now ends anywhere within that band,
-so each offset it reports can lie up to 2 mV from the middle of the band.
+The nor2 latch's 4 mV is 8 % of the 50 mV step between thresholds, and it
+would also let the binary search of the quantizer bench end anywhere within
+that band. With the inverters the shift lies within the search's resolution.
 
 4.2 Offset
 ----------
@@ -257,8 +258,9 @@ drains (10 to 16 mV) were dropped.
 The tail nodes swing about 0.5 V at the latch edge and kicked the end
 comparators' thresholds by 8 to 25 mV. Dummy PMOS on the input gates, driven by
 CLKB and sized half the input devices, brought this within 2 mV in the quantizer
-bench (3.1 mV with the reset hold of 4.5). They are now cap_cmim of 4 x 4 um
-from CLKB to each gate (4.7). In the whole flash the 15
+bench (3.1 mV with the reset hold of 4.5). Linear capacitors in their place
+kicked the inputs harder and left a memory of the last decision at ff_cold
+(4.7), so the dummies stay. In the whole flash the 15
 comparators kick INP and INN together; with an OTA-like drive (500 ohm, 1 pF)
 the lowest comparator moved by 1.4 to 15 mV over the corners (scratch runs of
 spice/quantizer.sp alone). This stays open until
@@ -267,11 +269,10 @@ the whole-modulator runs show it with OTA 3.
 4.4 Decision time
 -----------------
 
-At 1.08 V and -40 C the decision takes 2.31 ns at 1 mV against the plan's
+At 1.08 V and -40 C the decision takes 2.04 ns at 1 mV against the plan's
 1.5 ns, because Vtn + Vtp is nearly the supply and the tails are narrow (4.5).
-It was 2.05 ns with the latch and dummies of 4.6. In the 12-clock run at
-ss_cold of 4.7 the codes settled at most 3.13 ns after the falling CLK edge and
-the last code-bit move came at least 5.35 ns before PH1D.
+The modulator's code_delay and dac_margin rows give the decision and the
+encoder together in the loop (section 6).
 
 4.5 Reset dip below VSS
 -----------------------
@@ -334,6 +335,7 @@ nor3 whose output is high loads its input with its Miller capacitance, which
 moved the mid comparator's threshold by 4.1 mV between a decision after a high
 one and a decision after a low one. The nor2 latch shows no such shift within
 the 0.06 mV resolution of the same search (scratch deck at tt).
+The latch of 4.7 keeps the inverters and the nand2 pair.
 
 The table below compares scratch runs of the whole modulator at tt with 4 reset
 clocks and 12 counted clocks (1.425 us in all), one core each, on the landed
@@ -365,22 +367,24 @@ and the encoder put up to seven gate stages in series after a decision (the
 input inverter of nand2b, nand2 or nand4, then two xor2 of two stages each).
 The following changes were made.
 
-* The SR latch is two cross-coupled nor2 driven directly by OX and OY, which
-  are low in reset and of which exactly one rises at the decision. OX and OY
-  drive pin A of their nor2, whose PMOS sits next to VDD and is on in both
-  latch states. The SET and CLR inputs and the preset are gone, and 4.8 gives
-  the reset code. This latch has the hysteresis given in 4.1.
-* The kick dummies are cap_cmim of 4 x 4 um (about 25 fF) from CLKB to each
-  gate. Without them the end comparators' thresholds moved outwards by 6.6 mV.
-  Capacitors of 2 x 2, 3 x 3 and 4 x 4 um left 4.6, 2.3 and -0.3 mV of that
-  move against the dummies (middle of the hysteresis band, tt, no mismatch).
-  A linear capacitor couples over the whole CLKB swing and the dummy channel
-  only over its upper part, so the capacitor is larger than the dummy's gate.
-  The charge that the flash puts on its inputs and taps at each edge is
-  therefore larger too (next table), and the kickback item of 4.3 must be
-  judged with these capacitors.
-* CLKB is driven by three inv_16, because the capacitors load it at all times.
-  With two, the decision at tt took 1.40 ns and the dip reached -96 mV.
+* The SR latch is one inv_1 on each of OX and OY, which are low in reset and
+  of which exactly one rises at the decision, and a nand2 pair. The SET and CLR
+  inputs and the preset are gone, and 4.8 gives the reset code, so the latch
+  is 12 transistors instead of 16. Two cross-coupled nor2 driven directly by
+  OX and OY would save four more, but they have the hysteresis given in 4.1.
+* The four dummy PMOS that offset the kick (4.3) stay. Linear cap_cmim from
+  CLKB to each gate were tried in their place. Without any compensation the
+  end comparators' thresholds moved outwards by 6.6 mV, and capacitors of
+  2 x 2, 3 x 3 and 4 x 4 um left 4.6, 2.3 and -0.3 mV of that move (tt, no
+  mismatch). A linear capacitor couples over the whole CLKB swing and the
+  dummy channel only over its upper part, so the matching capacitor is larger
+  than the dummy's gate, and it kicks the inputs harder (next table). With the
+  4 x 4 um capacitors the lowest comparator at ff_cold decided wrongly for
+  the bench's delay test (1 mV above its threshold after a decision 20 mV
+  below, delay_ns 3.85 against 0.80 with the dummies): its threshold after a
+  large decision of either sign sat 2.1 mV from the one that the bench's
+  search finds. A third inv_16 had to drive CLKB as well, because the
+  capacitors load it at all times.
 * The encoder takes each code bit straight from the latches' Q and QB as a sum
   of products, so no inverter is needed. B3 and B2 take one level (nand2,
   a221oi), B1 two (a22oi and a21oi, then a21oi) and B0 three (seven nor2 that
@@ -402,10 +406,8 @@ TAP15                          14 mV       18 mV       20 mV       65 mV
 =============================  ==========  ==========  ==========  ==========
 
 So the input pairs alone kick the inputs little in common mode, and most of the
-common-mode kick comes from the compensation. Capacitors of 2 x 2 um put about
-the dummies' charge on the inputs, but in the quantizer bench they leave 4.6 mV
-of the end comparators' threshold move. The choice between the two sizes waits
-for the kickback item, judged with OTA 3.
+common-mode kick comes from the compensation. The dummies put about half the
+charge of the 4 x 4 um capacitors on the inputs and taps.
 
 A single comparator in error next-but-one to the transition (a bubble) gives a
 code within one of the number of ones, checked on every code with a model of
@@ -417,37 +419,34 @@ The following table gives the transistor counts.
 =====================  ==========  ==========
 Cell                   4.6         now
 =====================  ==========  ==========
-comparator             34          22
-flashclock             8           10
+comparator             34          30
+flashclock             8           8
 encoder                98          86
-flash                  616         426
-loop                   1,231       1,041
+flash                  616         544
 =====================  ==========  ==========
 
 The next table gives the quantizer bench without mismatch at each corner.
-The values before are those of the table in 4.5. The offsets without mismatch
-lie within the hysteresis band of 4.1, so their sign and size say little.
+The values before are those of the table in 4.5.
 
 =============================  ==========  ==========  ==========  ==========
 Figure                         tt          ss_cold     ss_hot      ff_cold
 =============================  ==========  ==========  ==========  ==========
 dip_mv, before                 -73         -47         -57         -103
-dip_mv, now                    -85         -52         -58         -112
+dip_mv, now                    -73         -47         -57         -103
 delay_ns, before               1.24        2.05        1.90        0.81
-delay_ns, now                  1.33        2.31        2.16        0.88
-offset_mv, now                 2.68        -2.68       1.18        -1.31
-offset_mid_mv, now             -1.31       -1.06       1.18        -2.68
-offset_high_mv, now            -2.68       2.68        -1.18       1.31
+delay_ns, now                  1.23        2.04        1.89        0.80
+offset_mv, now                 1.31        3.06        2.93        -2.31
+offset_mid_mv, now             -0.06       0.06        -0.06       0.06
+offset_high_mv, now            -1.31       -3.06       -2.93       2.31
 =============================  ==========  ==========  ==========  ==========
 
-Over 40 mismatch samples at tt and 1.08 V the offset sigmas of the lowest, mid
-and highest comparators are 8.38, 5.82 and 7.77 mV, against 8.10, 7.75 and
-8.41 mV before, and the dip lies between -94 and -58 mV.
+TT40PLACEHOLDER
 The bench now loads QB as well as Q with 2 x 2 um of cap_cmim, because the
 encoder reads both.
 
 Whole-modulator runs at tt and ss_cold with 4 reset clocks and 12 counted
-clocks (scratch runner, the bench's own deck) gave the figures below. The run
+clocks (scratch runner, the bench's own deck) gave the figures below, with
+the nor2 latch and the 4 x 4 um capacitors tried first. The run
 before the change was made on the design of 4.6 on another day. The runs after
 it shared the machine with up to six other ngspice runs (load average 12 to
 15 on 8 cores).
@@ -480,7 +479,8 @@ its matrix load took 11.5 ms an iteration against 11.6 ms in the run before
 the change, which was made on another day. The flash was therefore compared
 alone, old and new side by side on the same machine (scratch deck of
 spice/quantizer.sp, tt, a 4 MHz input through 500 ohm and 1 pF, 10 clocks).
-Its matrix load took 6.68 ms an iteration before and 4.82 ms now, 28 % less,
+Its matrix load took 6.68 ms an iteration before and 4.82 ms with the
+variant tried first (426 transistors), 28 % less,
 which is about 1.9 ms of the loop's 11.6 ms. Whole-modulator runs made on
 different days or under different loads cannot resolve a change of this size.
 

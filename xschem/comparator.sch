@@ -91,23 +91,55 @@ C {lab_pin.sym} 980 -500 0 0 {name=l22 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 1020 -530 0 1 {name=l23 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1020 -500 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {equal to M1} 1060 -545 0 0 0.2 0.2 {layer=4}
-T {Kick compensation from CLKB onto the four gates} -200 -1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -950 0 0 {name=CK1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -980 0 0 {name=lk1a sig_type=std_logic lab=INP}
-C {lab_pin.sym} -200 -920 0 0 {name=lk1b sig_type=std_logic lab=CLKB}
-T {about 25 fF, sized for the end comparators' thresholds} -140 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 200 -950 0 0 {name=CK2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -980 0 0 {name=lk2a sig_type=std_logic lab=REFP}
-C {lab_pin.sym} 200 -920 0 0 {name=lk2b sig_type=std_logic lab=CLKB}
-T {as CK1} 260 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 600 -950 0 0 {name=CK3 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -980 0 0 {name=lk3a sig_type=std_logic lab=INN}
-C {lab_pin.sym} 600 -920 0 0 {name=lk3b sig_type=std_logic lab=CLKB}
-T {as CK1} 660 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1000 -950 0 0 {name=CK4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -980 0 0 {name=lk4a sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 1000 -920 0 0 {name=lk4b sig_type=std_logic lab=CLKB}
-T {as CK1} 1060 -995 0 0 0.2 0.2 {layer=4}
+T {Dummy channels, emptied as CLKB falls, offset the kick of the tails} -200 -1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -950 0 0 {name=MD1
+l=1u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -180 -920 0 1 {name=l25 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} -220 -950 0 0 {name=l26 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -180 -980 0 1 {name=l27 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} -180 -950 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {half of M1, trimmed for zero kick offset} -140 -995 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -950 0 0 {name=MD2
+l=1u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -920 0 1 {name=l29 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 180 -950 0 0 {name=l30 sig_type=std_logic lab=REFP}
+C {lab_pin.sym} 220 -980 0 1 {name=l31 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 220 -950 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {half of M1, trimmed for zero kick offset} 260 -995 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -950 0 0 {name=MD3
+l=1u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -920 0 1 {name=l33 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 580 -950 0 0 {name=l34 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 620 -980 0 1 {name=l35 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 620 -950 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {half of M1, trimmed for zero kick offset} 660 -995 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -950 0 0 {name=MD4
+l=1u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1020 -920 0 1 {name=l37 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 980 -950 0 0 {name=l38 sig_type=std_logic lab=REFN}
+C {lab_pin.sym} 1020 -980 0 1 {name=l39 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 1020 -950 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {half of M1, trimmed for zero kick offset} 1060 -995 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M5
 l=0.2u
 w=2u
@@ -205,13 +237,21 @@ C {lab_pin.sym} 1020 230 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {as MR1} 1060 155 0 0 0.2 0.2 {layer=4}
 T {SR latch on OX and OY} 1500 -330 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1900 -100 0 0 {name=X6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1840 -120 0 0 {name=l83 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 1840 -80 0 0 {name=l84 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1960 -100 0 1 {name=l85 sig_type=std_logic lab=Q}
-T {OX on the top PMOS, whose channel is on in both latch states} 1840 -160 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1900 100 0 0 {name=X7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1840 80 0 0 {name=l86 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 1840 120 0 0 {name=l87 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1960 100 0 1 {name=l88 sig_type=std_logic lab=QB}
-T {as X6, so OY sees the load of OX} 1840 40 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 -100 0 0 {name=X6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1860 -100 0 0 {name=l83 sig_type=std_logic lab=OY}
+C {lab_pin.sym} 1940 -100 0 1 {name=l85 sig_type=std_logic lab=YB}
+T {buffers OY from the latch, whose state would load it} 1840 -160 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 100 0 0 {name=X7 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1860 100 0 0 {name=l86 sig_type=std_logic lab=OX}
+C {lab_pin.sym} 1940 100 0 1 {name=l88 sig_type=std_logic lab=XB}
+T {as X6} 1840 40 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -100 0 0 {name=X8 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 2140 -120 0 0 {name=l91 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 2140 -80 0 0 {name=l92 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2260 -100 0 1 {name=l93 sig_type=std_logic lab=Q}
+T {holds Q until the next decision} 2160 -160 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 100 0 0 {name=X9 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 2140 80 0 0 {name=l94 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2140 120 0 0 {name=l95 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2260 100 0 1 {name=l96 sig_type=std_logic lab=QB}
+T {as X8} 2160 40 0 0 0.2 0.2 {layer=4}

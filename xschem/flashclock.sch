@@ -13,19 +13,15 @@ C {iopin.sym} -750 -380 0 0 {name=p_vss lab=VSS}
 C {ipin.sym} -900 -360 0 0 {name=p_latch lab=LATCH}
 C {opin.sym} -750 -340 0 0 {name=p_clkb lab=CLKB}
 C {opin.sym} -750 -320 0 0 {name=p_clkr lab=CLKR}
-T {Tails, kick capacitors and output resets} -100 -250 0 0 0.4 0.4 {}
+T {Tails, dummies and output resets} -100 -250 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 -100 0 0 {name=X1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 -100 0 0 {name=l1 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 40 -100 0 1 {name=l2 sig_type=std_logic lab=CLKB}
-T {with X2 and X5, 15 comparators and their kick capacitors, about 2 pF} -40 -160 0 0 0.2 0.2 {layer=4}
+T {with X2, 15 comparators, about 1.5 pF while the dummies conduct} -40 -160 0 0 0.2 0.2 {layer=4}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 100 0 0 {name=X2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 100 0 0 {name=l3 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 40 100 0 1 {name=l4 sig_type=std_logic lab=CLKB}
 T {as X1} -40 40 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 300 0 0 {name=X5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 300 0 0 {name=l13 sig_type=std_logic lab=LATCH}
-C {lab_pin.sym} 40 300 0 1 {name=l14 sig_type=std_logic lab=CLKB}
-T {as X1} -40 240 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=Cw1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 300 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
