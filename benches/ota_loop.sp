@@ -91,7 +91,7 @@ vvcmi vcmi 0 0.25
 * this leaves the differential loop as it is.
 
 * ota1, integrating in phase 1
-x1a  vdd1 0 s1ap s1an o1ap o1an vcm b1a high low rst ota1
+x1a  vdd1 0 s1ap s1an o1ap o1an vcm b1a high low high low rst ota1
 ib1a b1a 0 {ibias}
 xp1a o1ap o1an n1ap n1an probe vinj={vinj} iinj={iinj}
 xn1a n1ap n1an s1ap s1an vcmi integrate cf=1.0p cs={1.2p+0.8p+0.6p} cl={1.0p+0.4p+0.8p}
@@ -100,7 +100,7 @@ rh1a h1a x1a.cmc 10meg
 ck1a x1a.cmc 0 {cground}
 
 * ota1, holding in phase 2
-x1b  vdd 0 s1bp s1bn o1bp o1bn vcm b1b low high rst ota1
+x1b  vdd 0 s1bp s1bn o1bp o1bn vcm b1b low high low high rst ota1
 ib1b b1b 0 {ibias}
 xp1b o1bp o1bn n1bp n1bn probe vinj={vinj} iinj={iinj}
 xn1b n1bp n1bn s1bp s1bn vcmi hold cf=1.0p cl=0.8p
@@ -109,7 +109,7 @@ rh1b h1b x1b.cmc 10meg
 ck1b x1b.cmc 0 {cground}
 
 * ota23 as integrator 2, integrating in phase 2
-x2a  vdd2 0 s2ap s2an o2ap o2an vcm b2a low high rst ota23
+x2a  vdd2 0 s2ap s2an o2ap o2an vcm b2a low high low high rst ota23
 ib2a b2a 0 {ibias}
 xp2a o2ap o2an n2ap n2an probe vinj={vinj} iinj={iinj}
 xn2a n2ap n2an s2ap s2an vcmi integrate cf=0.4p cs=1.0p cl={0.8p+0.15p}
@@ -118,7 +118,7 @@ rh2a h2a x2a.cmc 10meg
 ck2a x2a.cmc 0 {cground}
 
 * ota23 as integrator 2, holding in phase 1
-x2b  vdd 0 s2bp s2bn o2bp o2bn vcm b2b high low rst ota23
+x2b  vdd 0 s2bp s2bn o2bp o2bn vcm b2b high low high low rst ota23
 ib2b b2b 0 {ibias}
 xp2b o2bp o2bn n2bp n2bn probe vinj={vinj} iinj={iinj}
 xn2b n2bp n2bn s2bp s2bn vcmi hold cf=0.4p cl=0.15p
@@ -127,7 +127,7 @@ rh2b h2b x2b.cmc 10meg
 ck2b x2b.cmc 0 {cground}
 
 * ota23 as integrator 3, integrating in phase 2
-x3a  vdd 0 s3ap s3an o3ap o3an vcm b3a low high rst ota23
+x3a  vdd 0 s3ap s3an o3ap o3an vcm b3a low high low high rst ota23
 ib3a b3a 0 {ibias}
 xp3a o3ap o3an n3ap n3an probe vinj={vinj} iinj={iinj}
 xn3a n3ap n3an s3ap s3an vcmi integrate cf=1.0p cs={0.4p+0.15p+0.25p+0.8p+0.95p} cl=0.4p
@@ -136,7 +136,7 @@ rh3a h3a x3a.cmc 10meg
 ck3a x3a.cmc 0 {cground}
 
 * ota23 as integrator 3, holding in phase 1 (d and feedforward stay on)
-x3b  vdd 0 s3bp s3bn o3bp o3bn vcm b3b high low rst ota23
+x3b  vdd 0 s3bp s3bn o3bp o3bn vcm b3b high low high low rst ota23
 ib3b b3b 0 {ibias}
 xp3b o3bp o3bn n3bp n3bn probe vinj={vinj} iinj={iinj}
 xn3b n3bp n3bn s3bp s3bn vcmi integrate cf=1.0p cs={0.8p+0.95p} cl=0.4p

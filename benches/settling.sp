@@ -11,12 +11,13 @@
 
 * loop filter with its bias and clock phases
 xbias vdd 0 ib1 ib2 ib3 bias
-xclk vddd 0 clk rstn ph1 ph1e ph1d ph2 ph2e latch rst clockgen
+xclk vddd 0 clk rstn ph1 ph1e ph1d ph2 ph2e latch rst con1 con2 ref1 ref2 clockgen
 xi1 vdd 0 vddd 0 vcmi vcm vrefp vrefn inp inn x2p x2n x1p x1n b0 b0 b0 b3
-+ ph1 ph2 ph1d ph2e rst ib1 integrator1
-xi2 vdd 0 vcmi vcm x1p x1n x2p x2n ph1 ph1e ph2 rst ib2 integrator2
++ ph2 ph1d ph2e rst con1 con2 ref1 ref2 ib1 integrator1
+xi2 vdd 0 vcmi vcm x1p x1n x2p x2n ph1 ph1e ph2 rst con1 con2 ref1 ref2 ib2
++ integrator2
 xi3 vdd 0 vddd 0 vcmi vcm inp inn x1p x1n x2p x2n yp yn ph1 ph1e ph2 rst
-+ 0 0 0 0 ib3 integrator3
++ con1 con2 ref1 ref2 0 0 0 0 ib3 integrator3
 cyp yp 0 0.4p
 cyn yn 0 0.4p
 

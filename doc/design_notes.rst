@@ -131,6 +131,102 @@ was therefore run again with the default 1 ns largest step. At tt the cure costs
 clock and, with fewer iterations a point, 9 to 12 % more Newton iterations,
 against 65 to 85 % more iterations for a 0.2 ns largest step.
 
+1.5 Gate stages in series and the stop at ss_cold
+-------------------------------------------------
+
+The clock generator of 1.4 still stopped the whole-modulator run at ss_cold
+(section 6.3), at a PH2 edge that came out of an RC ramp, and it set most of the
+time points of a clock. Each delay hung behind the other phase, so about ten gate
+stages lay between CLK and the fall of PH1 (buf_2, inverter, nand2, inv_8,
+dlygate4sd1 and buf_8) and about twenty between CLK and each delayed rising edge.
+Every stage that switches after the one before costs the run about five time
+points a clock.
+
+Every phase edge is now taken from one chain of eleven inv_1 stages driven by
+CLK, each loaded by a cap_cmim. A phase is the AND of two taps, a nand2 into an
+inv_8. Its fall follows an early tap (c1 for PH2E, c2 for PH2, c1 for PH1E, c3 for
+PH1 and PH1D), and its rise waits for a late tap (c6 for phase 2, c7 for phase 1,
+c11 for PH1D). The taps c1 to c3 (30 fF) set the lead of the early phases, c4 to
+c6 (165, 80 and 40 fF) set the gaps, and c8 to c11 (300, 150, 75 and 40 fF) set
+the PH1D delay. There is no RC ramp: each loaded stage is about half as slow as
+the one before, so the step control follows the chain down to the phase edge.
+Each inv_8 input carries 30 fF, so the phases fall in 80 to 320 ps (10 to
+90 %), and no phase moved by more than 0.58 of the supply in one time step (0.61
+before). The phases no longer wait for each other, so the order of the taps
+alone keeps them apart.
+
+The stages in series from a CLK edge to each phase edge are given below.
+
+========================= ===== ======
+Edge                      Now   Before
+========================= ===== ======
+PH2E falls, LATCH rises   2, 3  4, 5
+PH1E falls                3     5
+PH2 falls                 4     10
+PH1 and PH1D fall         5     11, 13
+PH2E and PH2 rise         8     16, 22
+PH1E and PH1 rise         9     15, 21
+PH1D rises                13    27
+========================= ===== ======
+
+The CMFB phases of the three OTAs (CON1 and CON2, each phase unless reset, REF1
+and REF2, each phase or reset) are now made once, from the phase nand outputs and
+the reset flip-flop, by two nor2_2 and two nand2_2. These 16 transistors replace
+the seven cells (22 transistors) in each OTA. The OTAs keep RST for the switches
+that tie their CMFB control node to the output common mode. RST now comes from
+an inv_8 on the flip-flop's Q. The clock generator has 106 transistors (108
+before), each OTA 45 (67), and the loop 1,163 (1,231).
+
+The clock generator alone gives the figures below, measured as in 1.4 with 0.1 pF
+more on each CMFB phase. Windows run from PH2 rising to PH2E falling (phase 2)
+and from PH1D rising to PH1E falling. The figures of 1.4 are given in
+parentheses.
+
+======= ============= ============= ============= ============= ============= ==========
+Corner  Gap to        Gap to        PH1D after    Phase 2       PH1D window   Points a
+        phase 2 (ns)  phase 1 (ns)  PH1 (ns)      window (ns)   (ns)          clock
+======= ============= ============= ============= ============= ============= ==========
+tt      1.50 (1.50)   1.71 (1.62)   2.69 (2.79)   29.21 (28.94) 26.77 (26.28) 118 (131)
+ss_hot  2.68 (2.28)   3.04 (2.50)   4.87 (4.28)   27.64 (27.60) 23.23 (23.48) 117 (129)
+ss_cold 2.74 (2.45)   3.09 (2.70)   4.85 (4.44)   27.62 (27.41) 23.23 (23.13) 128 (137)
+ff_cold 0.87 (1.03)   1.03 (1.13)   1.58 (1.90)   30.05 (29.70) 28.59 (27.82) 119 (137)
+======= ============= ============= ============= ============= ============= ==========
+
+The gaps are now gate delay only, so they spread from 0.87 ns at ff_cold to
+3.09 ns at ss_cold, against the plan's 1.5 to 2.5 ns. Both ends are safe for the
+reasons of 1.4. At ff_cold the phases fall in 80 to 140 ps and the early phases
+lead by 0.18 ns or more. At the slow corners the early phases fall sooner than
+before, so the phase 2 window and the time from PH1D to the end of phase 1 are
+within 0.25 ns of those of 1.4 at every corner. The flash has 2.66 ns from LATCH
+to PH1D at ff_cold and 8.1 ns at ss_cold, where it needs 2.5 ns.
+
+The whole modulator was run with the modulator bench's deck (KLU, 5 ns largest
+step) in scratch runs, with other ngspice runs on the build machine. The tt
+figures of the previous clock generator, from the same deck and clock count,
+are given in parentheses. Figures a clock divide the whole run, supply ramp
+included, by its length in clocks.
+
+======= ============ ======== =========== ============ ============ ==========
+Corner  Reset and    Result   CPU a       Accepted     Rejected     Iterations
+        counted                clock (s)  points a     points a     a clock
+        clocks                            clock        clock
+======= ============ ======== =========== ============ ============ ==========
+tt      4 and 12     through  14.1 (13.1) 179 (193)    35 (43)      942 (1,026)
+ff_cold 4 and 12     through  13.9        183          37           903
+ss_cold 34 and 60    through  13.5        144          40           883
+======= ============ ======== =========== ============ ============ ==========
+
+The tt codes are those of the previous clock generator (6 5 10 11 5 4 9 11 6 5
+9 11 5), and the ff_cold and ss_cold codes follow the tone throughout. Over the
+counted clocks at tt the run takes 130 accepted points a clock against 146. The
+CPU time a Newton iteration was 14.9 ms against 12.7 ms, because the machine was
+more heavily loaded, so the iteration count is the fairer measure: 8 % fewer.
+The ss_cold run passed the point where the CI run stopped (54 clocks after
+reset). Its largest step in the 0.5 ns before a PH2 rise was still 0.30 ns
+(median 0.27 ns), and 0.31 ns before a PH1D rise, so the step control has not
+changed there. The pass shows that this step sequence gets through, not that
+the hazard is gone.
+
 2 Integrators
 =============
 

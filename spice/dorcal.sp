@@ -8,14 +8,16 @@
 
 * bias and clock phases
 xbias VDD VSS ib1 ib2 ib3 bias
-xclk VDDD VSSD CLK RSTN ph1 ph1e ph1d ph2 ph2e latch rst clockgen
+xclk VDDD VSSD CLK RSTN ph1 ph1e ph1d ph2 ph2e latch rst con1 con2 ref1 ref2
++ clockgen
 
 * loop filter
 xi1 VDD VSS VDDD VSSD VCMI VCM VREFP VREFN INP INN x2p x2n x1p x1n b0 b1 b2 b3
-+ ph1 ph2 ph1d ph2e rst ib1 integrator1
-xi2 VDD VSS VCMI VCM x1p x1n x2p x2n ph1 ph1e ph2 rst ib2 integrator2
++ ph2 ph1d ph2e rst con1 con2 ref1 ref2 ib1 integrator1
+xi2 VDD VSS VCMI VCM x1p x1n x2p x2n ph1 ph1e ph2 rst con1 con2 ref1 ref2 ib2
++ integrator2
 xi3 VDD VSS VDDD VSSD VCMI VCM INP INN x1p x1n x2p x2n yp yn ph1 ph1e ph2 rst
-+ DSIGN DAMP0 DAMP1 DAMP2 ib3 integrator3
++ con1 con2 ref1 ref2 DSIGN DAMP0 DAMP1 DAMP2 ib3 integrator3
 
 * flash and code outputs
 xq VDD VSS VDDD VSSD yp yn VQP VQN latch rst b0 b1 b2 b3 quantizer

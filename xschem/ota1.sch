@@ -14,7 +14,6 @@ T {bias} 300 -120 0 0 0.4 0.4 {}
 T {first stage, folded cascode} 2100 -120 0 0 0.4 0.4 {}
 T {second stage} 3600 -120 0 0 0.4 0.4 {}
 T {switched-capacitor CMFB} 5100 -120 0 0 0.4 0.4 {}
-T {phase logic} 6600 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} 0 30 0 0 {name=p1 lab=VSS}
 C {ipin.sym} 0 60 0 0 {name=p2 lab=INP}
@@ -23,9 +22,12 @@ C {opin.sym} 0 120 0 0 {name=p4 lab=OUTP}
 C {opin.sym} 0 150 0 0 {name=p5 lab=OUTN}
 C {ipin.sym} 0 180 0 0 {name=p6 lab=VCM}
 C {iopin.sym} 0 210 0 0 {name=p7 lab=IB}
-C {ipin.sym} 0 240 0 0 {name=p8 lab=PH1}
-C {ipin.sym} 0 270 0 0 {name=p9 lab=PH2}
-C {ipin.sym} 0 300 0 0 {name=p10 lab=RST}
+C {ipin.sym} 0 240 0 0 {name=p8 lab=CON1}
+C {ipin.sym} 0 270 0 0 {name=p9 lab=CON2}
+C {ipin.sym} 0 300 0 0 {name=p11 lab=REF1}
+C {ipin.sym} 0 330 0 0 {name=p12 lab=REF2}
+C {ipin.sym} 0 360 0 0 {name=p10 lab=RST}
+T {CMFB phases from clockgen, at VDDD levels} -40 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MREF l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=l100 lab=IB}
 C {lab_pin.sym} 280 100 0 0 {name=l101 lab=IB}
@@ -258,25 +260,25 @@ C {lab_pin.sym} 5100 570 0 1 {name=l243 lab=bap}
 T {30 fF, 0.3 of the sense capacitor} 5060 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 760 0 0 {name=MVAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 730 0 1 {name=l244 lab=aap}
-C {lab_pin.sym} 5080 760 0 0 {name=l245 lab=ref1}
+C {lab_pin.sym} 5080 760 0 0 {name=l245 lab=REF1}
 C {lab_pin.sym} 5120 790 0 1 {name=l246 lab=VCM}
 C {lab_pin.sym} 5120 760 0 1 {name=l247 lab=VSS}
 T {L 0.3 for overdrive at ss -40 C} 5060 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 980 0 0 {name=MBAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 950 0 1 {name=l248 lab=bap}
-C {lab_pin.sym} 5080 980 0 0 {name=l249 lab=ref1}
+C {lab_pin.sym} 5080 980 0 0 {name=l249 lab=REF1}
 C {lab_pin.sym} 5120 1010 0 1 {name=l250 lab=vbn}
 C {lab_pin.sym} 5120 980 0 1 {name=l251 lab=VSS}
 T {L 0.3 for overdrive at ss -40 C} 5060 1025 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1200 0 0 {name=MOAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 1170 0 1 {name=l252 lab=aap}
-C {lab_pin.sym} 5080 1200 0 0 {name=l253 lab=con2}
+C {lab_pin.sym} 5080 1200 0 0 {name=l253 lab=CON2}
 C {lab_pin.sym} 5120 1230 0 1 {name=l254 lab=OUTP}
 C {lab_pin.sym} 5120 1200 0 1 {name=l255 lab=VSS}
 T {L 0.3 for overdrive at ss -40 C} 5060 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1420 0 0 {name=MCAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 1390 0 1 {name=l256 lab=bap}
-C {lab_pin.sym} 5080 1420 0 0 {name=l257 lab=con2}
+C {lab_pin.sym} 5080 1420 0 0 {name=l257 lab=CON2}
 C {lab_pin.sym} 5120 1450 0 1 {name=l258 lab=cmc}
 C {lab_pin.sym} 5120 1420 0 1 {name=l259 lab=VSS}
 T {L 0.3 for overdrive at ss -40 C} 5060 1465 0 0 0.2 0.2 {}
@@ -285,22 +287,22 @@ C {lab_pin.sym} 5400 510 0 1 {name=l260 lab=aan}
 C {lab_pin.sym} 5400 570 0 1 {name=l261 lab=ban}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 760 0 0 {name=MVAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 730 0 1 {name=l262 lab=aan}
-C {lab_pin.sym} 5380 760 0 0 {name=l263 lab=ref1}
+C {lab_pin.sym} 5380 760 0 0 {name=l263 lab=REF1}
 C {lab_pin.sym} 5420 790 0 1 {name=l264 lab=VCM}
 C {lab_pin.sym} 5420 760 0 1 {name=l265 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 980 0 0 {name=MBAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 950 0 1 {name=l266 lab=ban}
-C {lab_pin.sym} 5380 980 0 0 {name=l267 lab=ref1}
+C {lab_pin.sym} 5380 980 0 0 {name=l267 lab=REF1}
 C {lab_pin.sym} 5420 1010 0 1 {name=l268 lab=vbn}
 C {lab_pin.sym} 5420 980 0 1 {name=l269 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1200 0 0 {name=MOAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1170 0 1 {name=l270 lab=aan}
-C {lab_pin.sym} 5380 1200 0 0 {name=l271 lab=con2}
+C {lab_pin.sym} 5380 1200 0 0 {name=l271 lab=CON2}
 C {lab_pin.sym} 5420 1230 0 1 {name=l272 lab=OUTN}
 C {lab_pin.sym} 5420 1200 0 1 {name=l273 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1420 0 0 {name=MCAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1390 0 1 {name=l274 lab=ban}
-C {lab_pin.sym} 5380 1420 0 0 {name=l275 lab=con2}
+C {lab_pin.sym} 5380 1420 0 0 {name=l275 lab=CON2}
 C {lab_pin.sym} 5420 1450 0 1 {name=l276 lab=cmc}
 C {lab_pin.sym} 5420 1420 0 1 {name=l277 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 5700 540 0 0 {name=CBP model=cap_cmim w=4.42e-6 l=4.42e-6 m=1 spiceprefix=X}
@@ -308,22 +310,22 @@ C {lab_pin.sym} 5700 510 0 1 {name=l278 lab=abp}
 C {lab_pin.sym} 5700 570 0 1 {name=l279 lab=bbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 760 0 0 {name=MVBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5720 730 0 1 {name=l280 lab=abp}
-C {lab_pin.sym} 5680 760 0 0 {name=l281 lab=ref2}
+C {lab_pin.sym} 5680 760 0 0 {name=l281 lab=REF2}
 C {lab_pin.sym} 5720 790 0 1 {name=l282 lab=VCM}
 C {lab_pin.sym} 5720 760 0 1 {name=l283 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 980 0 0 {name=MBBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5720 950 0 1 {name=l284 lab=bbp}
-C {lab_pin.sym} 5680 980 0 0 {name=l285 lab=ref2}
+C {lab_pin.sym} 5680 980 0 0 {name=l285 lab=REF2}
 C {lab_pin.sym} 5720 1010 0 1 {name=l286 lab=vbn}
 C {lab_pin.sym} 5720 980 0 1 {name=l287 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1200 0 0 {name=MOBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5720 1170 0 1 {name=l288 lab=abp}
-C {lab_pin.sym} 5680 1200 0 0 {name=l289 lab=con1}
+C {lab_pin.sym} 5680 1200 0 0 {name=l289 lab=CON1}
 C {lab_pin.sym} 5720 1230 0 1 {name=l290 lab=OUTP}
 C {lab_pin.sym} 5720 1200 0 1 {name=l291 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1420 0 0 {name=MCBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5720 1390 0 1 {name=l292 lab=bbp}
-C {lab_pin.sym} 5680 1420 0 0 {name=l293 lab=con1}
+C {lab_pin.sym} 5680 1420 0 0 {name=l293 lab=CON1}
 C {lab_pin.sym} 5720 1450 0 1 {name=l294 lab=cmc}
 C {lab_pin.sym} 5720 1420 0 1 {name=l295 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 6000 540 0 0 {name=CBN model=cap_cmim w=4.42e-6 l=4.42e-6 m=1 spiceprefix=X}
@@ -331,50 +333,21 @@ C {lab_pin.sym} 6000 510 0 1 {name=l296 lab=abn}
 C {lab_pin.sym} 6000 570 0 1 {name=l297 lab=bbn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 760 0 0 {name=MVBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 730 0 1 {name=l298 lab=abn}
-C {lab_pin.sym} 5980 760 0 0 {name=l299 lab=ref2}
+C {lab_pin.sym} 5980 760 0 0 {name=l299 lab=REF2}
 C {lab_pin.sym} 6020 790 0 1 {name=l300 lab=VCM}
 C {lab_pin.sym} 6020 760 0 1 {name=l301 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 980 0 0 {name=MBBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 950 0 1 {name=l302 lab=bbn}
-C {lab_pin.sym} 5980 980 0 0 {name=l303 lab=ref2}
+C {lab_pin.sym} 5980 980 0 0 {name=l303 lab=REF2}
 C {lab_pin.sym} 6020 1010 0 1 {name=l304 lab=vbn}
 C {lab_pin.sym} 6020 980 0 1 {name=l305 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1200 0 0 {name=MOBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 1170 0 1 {name=l306 lab=abn}
-C {lab_pin.sym} 5980 1200 0 0 {name=l307 lab=con1}
+C {lab_pin.sym} 5980 1200 0 0 {name=l307 lab=CON1}
 C {lab_pin.sym} 6020 1230 0 1 {name=l308 lab=OUTN}
 C {lab_pin.sym} 6020 1200 0 1 {name=l309 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1420 0 0 {name=MCBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 1390 0 1 {name=l310 lab=bbn}
-C {lab_pin.sym} 5980 1420 0 0 {name=l311 lab=con1}
+C {lab_pin.sym} 5980 1420 0 0 {name=l311 lab=CON1}
 C {lab_pin.sym} 6020 1450 0 1 {name=l312 lab=cmc}
 C {lab_pin.sym} 6020 1420 0 1 {name=l313 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 6600 100 0 0 {name=XI1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6560 100 0 0 {name=l314 lab=PH1}
-C {lab_pin.sym} 6640 100 0 1 {name=l315 lab=ph1b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 6600 320 0 0 {name=XI2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6560 320 0 0 {name=l316 lab=PH2}
-C {lab_pin.sym} 6640 320 0 1 {name=l317 lab=ph2b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 6600 540 0 0 {name=XI3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6560 540 0 0 {name=l318 lab=RST}
-C {lab_pin.sym} 6640 540 0 1 {name=l319 lab=rstb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 6900 100 0 0 {name=XC1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6840 80 0 0 {name=l320 lab=ph1b}
-C {lab_pin.sym} 6840 120 0 0 {name=l321 lab=RST}
-C {lab_pin.sym} 6960 100 0 1 {name=l322 lab=con1}
-T {share in phase 1 unless reset} 6860 145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 6900 320 0 0 {name=XC2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6840 300 0 0 {name=l323 lab=ph2b}
-C {lab_pin.sym} 6840 340 0 0 {name=l324 lab=RST}
-C {lab_pin.sym} 6960 320 0 1 {name=l325 lab=con2}
-T {share in phase 2 unless reset} 6860 365 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 6900 540 0 0 {name=XR1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6840 520 0 0 {name=l326 lab=ph1b}
-C {lab_pin.sym} 6840 560 0 0 {name=l327 lab=rstb}
-C {lab_pin.sym} 6960 540 0 1 {name=l328 lab=ref1}
-T {refresh in phase 1 or reset} 6860 585 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 6900 760 0 0 {name=XR2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 6840 740 0 0 {name=l329 lab=ph2b}
-C {lab_pin.sym} 6840 780 0 0 {name=l330 lab=rstb}
-C {lab_pin.sym} 6960 760 0 1 {name=l331 lab=ref2}
-T {refresh in phase 2 or reset} 6860 805 0 0 0.2 0.2 {}

@@ -64,17 +64,19 @@ with the kit's models; none is from the model or an extracted layout yet.
 | Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.75, 8.41 mV | 40 samples at tt |
 
 The whole-modulator rows (tone, overload, power, and the project rows
-code_delay and dac_margin) are not met yet. The loop is 1,231 transistors
-(the flash's clock drivers are shared and its SR latches leaner than in the
-first cut). Runs with the 34-clock reset and 10 to 25 counted clocks went
-through at every corner with the codes following the tone, where the first cut
-stopped a few clocks after reset (design notes, sections 1.4 and 6). One clock
-still takes about 21 s of one core with the build machine loaded as in CI, so a
-run needs about 2.5 hours and stops at the bench's 45-minute limit, and in the
-CI run the ss_cold run stopped with a too-small time step 54 clocks after
-reset (design notes, section 6.3). Those rows stand in `signoff/pending` with
-that reason, as do the model, the calibration engine, its flow and the DAC
-layout, which are not built yet.
+code_delay and dac_margin) are not met yet. The loop is 1,163 transistors (the
+flash's clock drivers are shared and its SR latches leaner than in the first
+cut, and the clock generator makes the OTAs' CMFB phases). Runs with the
+34-clock reset and 10 to 25 counted clocks went through at every corner with
+the codes following the tone, where the first cut stopped a few clocks after
+reset (design notes, sections 1.4 and 6). One clock still takes about 21 s of
+one core with the build machine loaded as in CI, so a run needs about 2.5
+hours and stops at the bench's 45-minute limit, and in the CI run the ss_cold
+run stopped with a too-small time step 54 clocks after reset (design notes,
+section 6.3). With the clock generator of design note 1.5 a scratch run at
+ss_cold went through 60 counted clocks. Those rows stand in `signoff/pending`
+with that reason, as do the model, the calibration engine, its flow and the
+DAC layout, which are not built yet.
 
 ## Use
 
