@@ -148,12 +148,11 @@ inv_8. Its fall follows an early tap (c1 for PH2E, c2 for PH2, c1 for PH1E, c3 f
 PH1 and PH1D), and its rise waits for a late tap (c6 for phase 2, c7 for phase 1,
 c11 for PH1D). The taps c1 to c3 (30 fF) set the lead of the early phases, c4 to
 c6 (165, 80 and 40 fF) set the gaps, and c8 to c11 (300, 150, 75 and 40 fF) set
-the PH1D delay. There is no RC ramp: each loaded stage is about half as slow as
-the one before, so the step control follows the chain down to the phase edge.
-Each inv_8 input carries 30 fF, so the phases fall in 80 to 320 ps (10 to
-90 %), and no phase moved by more than 0.58 of the supply in one time step (0.61
-before). The phases no longer wait for each other, so the order of the taps
-alone keeps them apart.
+the PH1D delay. There is no RC ramp, and each loaded stage is about half as
+slow as the one before. Each inv_8 input carries 30 fF, so the phases fall in 80
+to 320 ps (10 to 90 %). In the clock generator alone no phase moved by more than
+0.58 of the supply in one time step (0.61 before). The phases no longer wait for
+each other, and the order of the taps alone keeps them apart.
 
 The stages in series from a CLK edge to each phase edge are given below.
 
@@ -179,8 +178,8 @@ before), each OTA 45 (67), and the loop 1,163 (1,231).
 
 The clock generator alone gives the figures below, measured as in 1.4 with 0.1 pF
 more on each CMFB phase. Windows run from PH2 rising to PH2E falling (phase 2)
-and from PH1D rising to PH1E falling. The figures of 1.4 are given in
-parentheses.
+and from PH1D rising to PH1E falling. The figures of the previous clock
+generator, from the same deck, are given in parentheses.
 
 ======= ============= ============= ============= ============= ============= ==========
 Corner  Gap to        Gap to        PH1D after    Phase 2       PH1D window   Points a
@@ -196,9 +195,15 @@ The gaps are now gate delay only, so they spread from 0.87 ns at ff_cold to
 3.09 ns at ss_cold, against the plan's 1.5 to 2.5 ns. Both ends are safe for the
 reasons of 1.4. At ff_cold the phases fall in 80 to 140 ps and the early phases
 lead by 0.18 ns or more. At the slow corners the early phases fall sooner than
-before, so the phase 2 window and the time from PH1D to the end of phase 1 are
-within 0.25 ns of those of 1.4 at every corner. The flash has 2.66 ns from LATCH
-to PH1D at ff_cold and 8.1 ns at ss_cold, where it needs 2.5 ns.
+before, so the phase 2 window and the time from PH1D to the end of phase 1 stay
+within 0.25 ns of the previous ones, and at tt and ff_cold both are longer. The
+flash has 2.66 ns from LATCH to PH1D at ff_cold and 8.1 ns at ss_cold, where it
+needs 2.5 ns.
+
+In the settling bench integrator 1 settles in 13.64 ns at tt and 20.13 ns at
+ss_hot, and integrator 2 in 18.60 and 29.24 ns (13.48 and 18.46 ns at tt with
+the previous clock generator in the same bench, 19.7 and 29.0 ns at ss_hot in
+section 2). The ota_loop figures at tt moved by less than 0.6 dB and 0.1 degree.
 
 The whole modulator was run with the modulator bench's deck (KLU, 5 ns largest
 step) in scratch runs, with other ngspice runs on the build machine. The tt
@@ -221,11 +226,13 @@ The tt codes are those of the previous clock generator (6 5 10 11 5 4 9 11 6 5
 counted clocks at tt the run takes 130 accepted points a clock against 146. The
 CPU time a Newton iteration was 14.9 ms against 12.7 ms, because the machine was
 more heavily loaded, so the iteration count is the fairer measure: 8 % fewer.
-The ss_cold run passed the point where the CI run stopped (54 clocks after
-reset). Its largest step in the 0.5 ns before a PH2 rise was still 0.30 ns
-(median 0.27 ns), and 0.31 ns before a PH1D rise, so the step control has not
-changed there. The pass shows that this step sequence gets through, not that
-the hazard is gone.
+
+The ss_cold run passed the point where the CI run stopped. The same run with the
+previous clock generator stopped there with a too-small time step, at 5.847 us
+as in CI (54 clocks after reset). The largest step in the 0.5 ns before a PH2
+rise was still 0.30 ns (median 0.27 ns), and 0.31 ns before a PH1D rise, so the
+step control has not changed there. The pass shows that this step sequence gets
+through, not that the hazard is gone.
 
 2 Integrators
 =============
