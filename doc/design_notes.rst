@@ -543,7 +543,10 @@ offset_mid_mv, now             -0.06       0.06        -0.06       0.06
 offset_high_mv, now            -1.31       -3.06       -2.93       2.31
 =============================  ==========  ==========  ==========  ==========
 
-TT40PLACEHOLDER
+Over 40 mismatch samples at tt and 1.08 V (quantizer bench) the offset sigmas
+of the lowest, mid and highest comparators are 8.14, 7.05 and 8.19 mV, against
+8.10, 7.75 and 8.41 mV before, the dip lies between -75 and -57 mV and the
+delay between 1.51 and 1.59 ns.
 The bench now loads QB as well as Q with 2 x 2 um of cap_cmim, because the
 encoder reads both.
 
