@@ -31,4 +31,4 @@ test: netlists
 	signoff run signoff/dorcal.toml
 
 typical: netlists
-	signoff sim signoff/dorcal.toml modulator --corner tt --samples 0
+	signoff sim benches/typical.toml modulator --corner tt --samples 0 --out build/typical

@@ -960,3 +960,31 @@ point could be judged. The loaded stages of section 1.4 keep the step near
 0.2 ns before a phase edge at tt and ff_cold but reach about 0.3 ns at the
 slow corners, so the fix must still shorten the step there or remove the
 long ramp before PH2.
+
+6.4 What the time-step stop is
+------------------------------
+
+The CI stop at ss_cold was reproduced outside CI with the bench's own deck
+(34 reset clocks, every node saved from 5.75 us): it stopped at exactly
+5.847 us again, after 26 minutes. The last accepted step was 276 ps long,
+with ``p1fbn`` halfway up (0.19 to 0.56 V) and the NAND gate that releases
+PH2E about to switch, so the next step had to take PH2E, LATCH, PH2 and every
+switch they drive at once.
+
+The node that ngspice names is no guide. It is the first node of the netlist:
+with the bias cell replaced by ideal current sinks (a scratch run, not the
+product) the same stop named ``ib1``, the first node left. With
+``rshunt=1e12`` every rppd resistor of the loop warned in each failed attempt
+that its terminal voltage was beyond the model's ``vmax``, so the failed
+Newton solutions are wrong everywhere at once, not at one node. Once one
+attempt fails, every shorter step fails too, down to 6e-21 s.
+
+Scratch runs at tt with a smooth (tanh-shaped) bench clock, which has no
+breakpoint at its edges, stopped the same way at 406 ns: a 3.7 ns step ended
+with CLK at 0.2 V, at the start of its edge. Gear (at 310 ns), Sparse 1.3
+instead of KLU (at 310 ns), MOS capacitors instead of cap_cmim on the bias
+lines (at 468 ns), and the comparators' dummy kickback capacitors removed (at
+469 ns) stopped as well. So the hazard is any step of a few hundred
+picoseconds or more that lands at the start of a fast edge with a large fan-out,
+and the cure is to keep the step short there: the phase edges must come out
+of gate stages that keep switching up to the edge, not out of a quiet ramp.
