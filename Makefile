@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlists test typical clean
+.PHONY: netlists test typical clean logic calibration flow
 
 netlists: $(NETLISTS)
 
@@ -32,3 +32,22 @@ test: netlists
 
 typical: netlists
 	signoff sim signoff/dorcal.toml modulator --corner tt --samples 0
+
+# ------------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------------
+RTL      := $(sort $(wildcard rtl/*.sv))
+IVERILOG := iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale
+
+logic: calibration flow
+
+build/logic/%.vvp: rtl/tb/%.sv $(RTL)
+	@mkdir -p build/logic
+	@$(IVERILOG) -o $@ $(RTL) $<
+
+calibration: build/logic/reset_tb.vvp build/logic/search_tb.vvp
+	@vvp -n build/logic/reset_tb.vvp | grep ' = '
+	@vvp -n build/logic/search_tb.vvp | grep ' = '
+
+flow:
+	@sh flow/run.sh

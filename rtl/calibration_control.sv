@@ -1,0 +1,118 @@
+// ------------------------------------------------------------------------------
+// calibration_control.sv    Record, conditioning and search sequence
+// ------------------------------------------------------------------------------
+
+// Each record is taken with the dither of that attempt. Its own R is tested,
+// and a record that fails the test is discarded and taken again with twice
+// the dither, up to 4 levels. The last record is searched whether it passed
+// or not. Three records of 8 + 512 sets of 512 clocks and the search take
+// 2^19.6 clocks, inside the 2^20 allowed.
+module calibration_control #(
+    parameter int SETTLE_SETS = 8,
+    parameter int RECORD_SETS = 512
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       check_done,
+    input  logic       well,
+    input  logic       search_done,
+    output logic       decimate,
+    output logic       clear,
+    output logic       accept,
+    output logic       check_start,
+    output logic       search_start,
+    output logic       dither_on,
+    output logic [1:0] level,
+    output logic       freeze,
+    output logic       conditioned
+);
+
+    typedef enum logic [2:0] {SETTLE, RECORD, DRAIN, CHECK, SEARCH, FROZEN} state_t;
+
+    localparam int SET_WIDTH = $clog2(RECORD_SETS + 1);
+
+    state_t               state;
+    logic [8:0]           phase;
+    logic                 sample_ready;
+    logic [SET_WIDTH-1:0] sets;
+
+    // decimation phase
+    // The filters load their sample on decimate, so it is read a clock later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase        <= '0;
+            sample_ready <= 1'b0;
+        end else begin
+            phase        <= phase + 9'd1;
+            sample_ready <= decimate;
+        end
+    end
+
+    assign decimate = (phase == 9'd511);
+    assign accept   = (state == RECORD) && sample_ready;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= SETTLE;
+            sets         <= '0;
+            clear        <= 1'b1;
+            check_start  <= 1'b0;
+            search_start <= 1'b0;
+            dither_on    <= 1'b1;
+            level        <= 2'd0;
+            freeze       <= 1'b0;
+            conditioned  <= 1'b0;
+        end else begin
+            clear        <= 1'b0;
+            check_start  <= 1'b0;
+            search_start <= 1'b0;
+            freeze       <= 1'b0;
+            case (state)
+                SETTLE: if (sample_ready) begin
+                    if (sets == SET_WIDTH'(SETTLE_SETS - 1)) begin
+                        sets  <= '0;
+                        state <= RECORD;
+                    end else begin
+                        sets <= sets + 1'b1;
+                    end
+                end
+
+                RECORD: if (sample_ready) begin
+                    if (sets == SET_WIDTH'(RECORD_SETS - 1)) begin
+                        sets  <= '0;
+                        state <= DRAIN;
+                    end else begin
+                        sets <= sets + 1'b1;
+                    end
+                end
+
+                // The last set is in the multiplier for 230 clocks, so wait for the next strobe.
+                DRAIN: if (sample_ready) begin
+                    check_start <= 1'b1;
+                    state       <= CHECK;
+                end
+
+                CHECK: if (check_done) begin
+                    if (well || level == 2'd2) begin
+                        conditioned  <= well;
+                        search_start <= 1'b1;
+                        state        <= SEARCH;
+                    end else begin
+                        level <= level + 2'd1;
+                        clear <= 1'b1;
+                        state <= SETTLE;
+                    end
+                end
+
+                SEARCH: if (search_done) begin
+                    freeze    <= 1'b1;
+                    dither_on <= 1'b0;
+                    state     <= FROZEN;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

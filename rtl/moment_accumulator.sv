@@ -1,0 +1,100 @@
+// ------------------------------------------------------------------------------
+// moment_accumulator.sv    Second-moment matrix R of the four bits
+// ------------------------------------------------------------------------------
+
+// R is symmetric and the search never needs R33, so nine entries are kept in
+// the order 00 01 02 03 11 12 13 22 23. One serial multiplier forms the nine
+// products of a sample set in 9 x 22 clocks, well inside the 512 clocks for
+// which the filters hold their samples. A product of two 20-bit samples is
+// below 2^36, so 48 bits hold the diagonal over records of up to 2^10 sets.
+module moment_accumulator #(
+    parameter int SAMPLE_WIDTH = 20,
+    parameter int MOMENT_WIDTH = 48
+) (
+    input  logic                                 clk,
+    input  logic                                 rst_n,
+    input  logic                                 clear,
+    input  logic                                 accept,
+    input  logic signed [3:0][SAMPLE_WIDTH-1:0]  sample,
+    output logic signed [8:0][MOMENT_WIDTH-1:0]  moment,
+    output logic                                 busy
+);
+
+    localparam int PRODUCT_WIDTH = 2 * SAMPLE_WIDTH;
+
+    // entry to bit pair
+    function automatic logic [3:0] pair(input logic [3:0] index);
+        case (index)
+            4'd0:    pair = {2'd0, 2'd0};
+            4'd1:    pair = {2'd0, 2'd1};
+            4'd2:    pair = {2'd0, 2'd2};
+            4'd3:    pair = {2'd0, 2'd3};
+            4'd4:    pair = {2'd1, 2'd1};
+            4'd5:    pair = {2'd1, 2'd2};
+            4'd6:    pair = {2'd1, 2'd3};
+            4'd7:    pair = {2'd2, 2'd2};
+            default: pair = {2'd2, 2'd3};
+        endcase
+    endfunction
+
+    logic signed [PRODUCT_WIDTH-1:0]     product;
+    logic                                multiplying, start;
+    logic [3:0]                          entry;
+    logic                                active, waiting;
+    logic [3:0]                          bits;
+
+    assign bits = pair(entry);
+
+    serial_multiplier #(
+        .A_WIDTH (SAMPLE_WIDTH),
+        .B_WIDTH (SAMPLE_WIDTH)
+    ) multiplier (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (start),
+        .a       (sample[bits[3:2]]),
+        .b       (sample[bits[1:0]]),
+        .product (product),
+        .busy    (multiplying)
+    );
+
+    // product sequence
+    // A set that arrives while the previous one is still in the multiplier is
+    // dropped. It cannot happen at 512 clocks a set.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            entry   <= '0;
+            active  <= 1'b0;
+            waiting <= 1'b0;
+            start   <= 1'b0;
+            moment  <= '0;
+        end else begin
+            start <= 1'b0;
+            if (clear) begin
+                active  <= 1'b0;
+                waiting <= 1'b0;
+                moment  <= '0;
+            end else if (accept && !active) begin
+                entry   <= '0;
+                active  <= 1'b1;
+                waiting <= 1'b1;
+                start   <= 1'b1;
+            end else if (active && waiting) begin
+                waiting <= 1'b0;
+            end else if (active && !multiplying) begin
+                moment[entry] <= moment[entry]
+                                 + {{(MOMENT_WIDTH-PRODUCT_WIDTH){product[PRODUCT_WIDTH-1]}}, product};
+                if (entry == 4'd8) begin
+                    active <= 1'b0;
+                end else begin
+                    entry   <= entry + 4'd1;
+                    waiting <= 1'b1;
+                    start   <= 1'b1;
+                end
+            end
+        end
+    end
+
+    assign busy = active;
+
+endmodule
