@@ -960,3 +960,119 @@ point could be judged. The loaded stages of section 1.4 keep the step near
 0.2 ns before a phase edge at tt and ff_cold but reach about 0.3 ns at the
 slow corners, so the fix must still shorten the step there or remove the
 long ramp before PH2.
+
+7 Calibration engine
+====================
+
+The engine is synthesisable SystemVerilog in rtl/, one module a file. It
+captures the code bits D0 to D3 on the rising CLK edge, filters each bit to the
+observation band, accumulates the second-moment matrix R of the four filtered
+bits over a record and runs a coordinate search with step halving on w'Rw over
+the three lower weights, with the MSB weight held at 8. While it records, it
+drives the dither sign DSIGN (launched on the rising edge) and one of DAMP0 to
+DAMP2. Each record is tested on its own R and, when the lower 3 x 3 block fails
+the test, taken again with twice the dither (1, 2 and then 4 levels). The
+fourth record is never taken, and the last one is searched whether it passed or
+not (CONDITIONED then stays low). The weights are then frozen, DONE is asserted
+and the dither is off.
+
+7.1 Modules
+-----------
+
+The modules are listed below.
+
+======================= ==========================================================
+Module                  Function
+======================= ==========================================================
+calibration_engine      Top level, reset synchronizer, code capture
+band_filter             Third-order CIC by 512 and a DC-removing difference, per bit
+moment_accumulator      Nine entries of R through one serial multiplier
+serial_multiplier       Signed shift-add multiplier, one bit a clock
+condition_check         Test tr(A) tr(A^-1) < 20 on the lower block A of R
+weight_search           Coordinate search with step halving, shifts and adds only
+weight_registers        Weights, reset to 1, 2, 4 and 8 LSB, frozen when done
+dither_generator        23-bit LFSR for DSIGN, one-hot DAMP0 to DAMP2
+calibration_control     Decimation strobe, settle, record, test and search sequence
+======================= ==========================================================
+
+The test on the lower block uses tr(A) tr(A^-1), which is the sum of the
+eigenvalues times the sum of their inverses. It is at least 20.06 whenever the
+condition number is 10 or more, so passing it proves a condition number below
+10. At a condition number of exactly 10 it lies between 20.06 and 25.2, so the
+test can ask for more dither than an exact one would, never less. It is
+computed as tr(A) c1(A) < 20 det(A) from the block scaled to 16-bit entries.
+
+7.2 Word lengths
+----------------
+
+The word lengths below follow from the record of 512 sets (2^18 clocks) after
+8 sets of settling. Three records and the search take about 800,000 clocks,
+within the 2^20 that the specification allows.
+
+==================== ======= ================================================
+Word                 Bits    Reason
+==================== ======= ================================================
+CIC state            28      Gain 512^3 = 2^27, output 0 to 2^27 inclusive
+Filtered sample      20      9 LSBs dropped ahead of the difference
+Entry of R           48      Products below 2^36, records up to 2^10 sets
+Weight               15      11 fraction bits (1/2048 LSB), range 0 to 16 LSB
+Gradient R w         66      Below 2^64 for any weight
+Scaled entry of A    16      Largest diagonal entry below 2^15
+==================== ======= ================================================
+
+7.3 Reset test and search test
+------------------------------
+
+Both testbenches run in Icarus Verilog 13 (``make calibration``, bench
+``calibration``). The reset testbench holds RSTN low with the codes unknown,
+releases it, drives random codes through a shortened calibration (16-set
+records) until DONE, and resets again between clock edges. It checks all 66
+output bits on every clock and counts every bit that was ever X or Z.
+
+The search testbench closes an error-feedback model of the loop's NTF around
+the engine, with true DAC weights of 1.004, 1.993, 4.010 and 8.080 LSB, a
+-6 dBFS tone at 4.0137 MHz and the engine's own dither at the quantizer input,
+and compares the frozen weights with the true ones scaled to an MSB weight of
+8. A second-order CIC was tried first and left the weights up to 0.0043 LSB
+off, so the third-order one was kept. The results of ``make calibration`` at
+the commit that adds this section are given below.
+
+============================== ==========
+Figure                         Value
+============================== ==========
+unknown_outputs                0
+reset_checks                   10,501
+search_clocks                  267,276
+search_dither_levels           1
+search_conditioned             1
+search_weight0_error_lsb       -0.00041
+search_weight1_error_lsb       0.00085
+search_weight2_error_lsb       0.00041
+============================== ==========
+
+The record was well conditioned with one level of dither. Cases with no input,
+-20 dBFS and an exact 4 MHz carrier are not run on the RTL yet, and the
+self-checking bench against the Python engine does not exist yet.
+
+7.4 Flow
+--------
+
+``make flow`` (bench ``flow``) copies rtl/ and flow/ into build/flow and runs
+the kit's stock OpenROAD flow for ihp-sg13g2 through routing and the final
+report, with the slang front end of Yosys. It repairs the slow and fast
+corners (1.08 V, 125 C and 1.32 V, -40 C) with a hold margin of 0.1 ns, reads
+the SDC again once the clock tree is built, and uses tracks on the cells' grid.
+The SDC applies 5 % early and late derates. The codes arrive at most 25 ns
+after the falling CLK edge (the modulator's code_delay row) and are captured
+on the rising one, and DSIGN must settle 10 ns ahead of the next falling edge.
+A last OpenROAD session reads the routed database and its extracted SPEF at
+both corners and prints the worst setup and hold slack, and the violations as
+the detailed router's DRC markers plus check_antennas.
+
+Synthesis maps about 2,000 registers. No run of the flow on the engine had
+finished when this section was written, so its figures and run time are not
+recorded, and the logic_route, logic_setup_slack and logic_hold_slack rows are
+not shown met. A run of the stock gcd example on this machine spent 2 minutes
+in global routing and more than 3 in detailed routing with the platform's own
+tracks, so the engine may not fit the 15 minutes that the plan gives the logic
+benches.
