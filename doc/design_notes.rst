@@ -1069,8 +1069,9 @@ A last OpenROAD session reads the routed database and its extracted SPEF at
 both corners and prints the worst setup and hold slack, and the violations as
 the detailed router's DRC markers plus check_antennas.
 
-Synthesis maps about 2,000 registers. No run of the flow on the engine had
-finished when this section was written, so its figures and run time are not
+Synthesis maps the engine to 20,817 cells (264,000 um2), 2,091 of them
+registers. The only run of the flow on the engine was stopped in global
+placement, 3.5 minutes after it started, so its figures and run time are not
 recorded, and the logic_route, logic_setup_slack and logic_hold_slack rows are
 not shown met. A run of the stock gcd example on this machine spent 2 minutes
 in global routing and more than 3 in detailed routing with the platform's own
