@@ -33,11 +33,6 @@ SUPPLIES = ["vdd", "vddd"]
 PROBES = ["xdut.b0", "xdut.b1", "xdut.b2", "xdut.b3", "xdut.ph1d"]
 
 
-def guard_corners():
-    steps = int(round((RAMP_S + 200e-9) / 1e-9))
-    return " ".join(f"{step}n {step % 2}" for step in range(steps + 1))
-
-
 def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
     period = 1 / CLOCK_HZ
     release = RAMP_S + 200e-9 + RESET_CLOCKS * period + 0.25 * period
@@ -72,12 +67,6 @@ def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
         f"rinp inp_s inp {SOURCE_OHM}",
         f"rinn inn_s inn {SOURCE_OHM}",
         "",
-        "* A source of the bench alone, connected to nothing of the IP, puts a time",
-        "* point at every nanosecond of the supply ramp and the settling after it.",
-        "* With the 5 ns largest step the bias start-up stopped the run at ss_cold.",
-        f"vguard guard 0 pwl({guard_corners()})",
-        "rguard guard 0 1k",
-        "",
         "* clock, reset and dither controls",
         f"vclk clk_s 0 pulse(0 {{vddd}} {period / 2} 0.3n 0.3n {period / 2 - 0.3e-9} {period})",
         f"rclk clk_s clk {SOURCE_OHM}",
@@ -87,8 +76,9 @@ def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
         *[f"cl{bit} d{bit} 0 20f" for bit in range(4)],
         "",
         "* Trapezoidal integration at the default relative tolerance takes about",
-        "* a third fewer iterations than gear on the flash. Between clock edges",
-        "* the step may grow to 5 ns.",
+        "* a third fewer iterations than gear on the flash. The largest step is",
+        "* 1 ns: with 5 ns a step landing on a CLK edge stopped the run at ff_cold,",
+        "* and the bias start-up at ss_cold.",
         ".option reltol=1e-3 method=trap klu",
         "",
         ".control",
@@ -97,7 +87,7 @@ def deck(header, netlist, clocks, tone_dbfs=TONE_DBFS):
         + " ".join(f"i(v{name})" for name in SUPPLIES + list(REFERENCES))
         + " v(vdd) v(vddd) " + " ".join(f"v({name})" for name in REFERENCES)
         + " " + " ".join(f"v({name})" for name in PROBES),
-        f"tran 1n {stop} 0 5n",
+        f"tran 1n {stop} 0 1n",
         "wrdata modulator.dat v(clk) v(d0) v(d1) v(d2) v(d3) "
         + " ".join(f"v({name}) i(v{name})" for name in SUPPLIES + list(REFERENCES))
         + " " + " ".join(f"v({name})" for name in PROBES),
