@@ -989,6 +989,55 @@ picoseconds or more that lands at the start of a fast edge with a large fan-out,
 and the cure is to keep the step short there: the phase edges must come out
 of gate stages that keep switching up to the edge, not out of a quiet ramp.
 
+
+6.5 Third round of run-time cuts
+--------------------------------
+
+The third round joined the clock generator of 1.5, the flash of 4.7 (latch
+behind inverters, encoder of 86 transistors, the dummies of 4.3 kept), the
+OTAs' CMFB phases made once (1.5) and integrator 3's dither gates as nor2
+(5.4). The loop is 1,085 transistors against 1,231. The following table
+compares the bench's deck on the design of 6.3 and on this one, run side by
+side at the same time on the loaded build machine (scratch runner, tt, 4 reset
+clocks and 12 counted clocks, 1.425 us in all).
+
+==============================  ==============  ==============
+Figure                          6.3             now
+==============================  ==============  ==============
+transistors                     1,231           1,085
+CPU time                        466 s           398 s
+accepted time points            4,395           4,082
+rejected time points            983             788
+Newton iterations               23,388          21,300
+matrix load an iteration        18.1 ms         16.9 ms
+==============================  ==============  ==============
+
+Both gave the codes 6 5 10 11 5 4 9 11 6 5 9 11 5 after reset. So the round
+cut the CPU time by 15 %: 9 % fewer iterations and 7 % less work an
+iteration. With 34 reset clocks and 60 counted clocks the runs went
+through at ss_hot and ss_cold with the codes following the tone throughout,
+at 13.4 and 15.0 s a clock with up to eleven runs on the 8 cores. At ff_cold
+the same run stopped with a too-small time step at 3.531 us, 18 clocks after
+reset, at the breakpoint of a rising CLK edge, and the rppd resistors again
+warned of voltages beyond ``vmax`` in the failed attempts (6.4).
+With a largest step of 1 ns the same ff_cold run went through the point of
+the stop and 20 clocks after reset with the tone in the codes (10 10 5 4 9 11
+6 4 9 10 6 4 10 11 5 5 9 11 6 4 9), at about 12 % more time a clock than the
+5 ns deck up to its stop (16.2 against 14.5 s, both on the loaded machine).
+The bench now uses a 1 ns largest step. That also puts a point at every
+nanosecond of the supply ramp, which the start-up guard source of 6.2 did, so
+the guard source is gone.
+
+Three rounds of cuts (6.2, 6.3 and this one) have taken the loop from 13 s a
+clock on an idle core (6.2) to about 11 s (that figure less the 15 % of the
+side-by-side runs above, not measured on its own), and to about 17 s a clock
+on a machine loaded as in CI, against the 6 s that a 434-clock run needs to
+fit 45 minutes. The remaining cost is spread over every block: the flash is half
+of the transistors, and the points of a clock are set by the chains of gates
+that follow each CLK edge. A run of 434 clocks takes about 2 hours on a
+loaded core, so the whole-modulator rows stay in ``signoff/pending`` and
+``make typical`` runs the bench with four times its time-out.
+
 7 Calibration engine
 ====================
 

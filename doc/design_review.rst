@@ -191,28 +191,30 @@ W8) in the same form as section 1.
        one core: about 1,400 MOSFETs, 180 time points a clock and 4.4 Newton
        iterations a point, 78 % of the CPU in PSP evaluation.
      - Serious
-     - Comparator clock drivers made once for the flash and a leaner SR latch
-       (1,409 to 1,231 MOSFETs in the loop), KLU and a 5 ns largest step
-       (design notes, sections 4.6 and 6). Still open: the loop needs about
-       21 s a clock on a loaded machine, against 6 s.
+     - Three rounds of cuts, each measured (design notes, sections 6.2, 6.3
+       and 6.5): comparator clock drivers made once, KLU, SR latches and an
+       encoder with fewer stages, the OTAs' CMFB phases made once, and a
+       clock generator of one gate chain. The loop is 1,085 MOSFETs and needs
+       about 17 s a clock on a machine loaded as in CI, against 6 s. Still
+       open after three recorded attempts.
      - The modulator bench prints its run time; its rows stand in
-       ``signoff/pending`` until a run fits its 45-minute limit.
+       ``signoff/pending`` with their reason. ``make typical`` runs the bench
+       with four times its time-out.
    * - W2
      - The run stops with 'Timestep too small' at PH1D of the fifth clock
        after reset at tt, and at PH2 at other corners: the step control grows
        its step along the clock generator's RC ramps and swallows the edge
        that a gate snaps out of them.
      - Serious
-     - Each RC ramp now drives a chain of loaded inverters whose edges
-       sharpen stage by stage, so the step is small when the phase edge comes
-       (design notes, section 1.4). A bench source forces a time point every
-       nanosecond through the supply ramp, where the 5 ns largest step
-       stopped the bias start-up at ss_cold. Still open at ss_cold: the CI
-       run there stopped 54 clocks after reset, at a PH2 edge that a 0.3 ns
-       step reached (design notes, section 6.3).
-     - Short runs of the whole modulator at the four corners (design notes,
-       section 6); ``tone_typ`` and ``overload_typ`` once the run fits its
-       limit.
+     - The phase edges come from one chain of loaded inverters with no RC
+       ramp (design notes, section 1.5), and the bench's largest step is
+       1 ns (section 6.5). A step that lands on a fast edge with a large
+       fan-out makes every later Newton attempt fail (section 6.4). Runs of
+       60 clocks after the 34-clock reset went through at ss_cold and ss_hot,
+       and of 20 at ff_cold, where the 5 ns step stopped.
+     - Short runs of the whole modulator at the corners (design notes,
+       sections 6.4 and 6.5); ``tone_typ`` and ``overload_typ`` once the run
+       fits its limit.
    * - W3
      - A code bit that moves while PH1D is high switches the PMOS and NMOS of
        a DAC bottom plate at once, which delivers charge late and shorts
@@ -237,8 +239,10 @@ W8) in the same form as section 1.
    * - W6
      - ``make typical`` stops at the bench's time limit and prints no figure.
      - Moderate
-     - Not made yet; it follows W1.
-     - Listed in ``signoff/pending`` (``typical_run``).
+     - ``make typical`` runs the modulator bench at tt through
+       benches/typical.toml, the sign-off configuration with four times its
+       time-outs (3 hours for the bench).
+     - TYPICALCOVER
    * - W7
      - No leaf schematic has a wire, so the topology of the analog cells
        cannot be seen in xschem.
