@@ -3,10 +3,6 @@
 * ota_loop.sp    OTA loop gain in both clock phases
 * ------------------------------------------------------------------------------
 
-* IB stays at its typical value here. The bias cell moves it by about -25 %
-* to +30 % over the corners.
-.param ibias   = 20u
-
 * test sources of the first sweep, changed for the second
 .param vinj    = 1
 .param iinj    = 0
@@ -81,6 +77,12 @@ rvcm  vcm0 vcm 50
 rrst  rst 0 50
 vvcmi vcmi 0 0.25
 
+* Each stage takes its IB from its own output of a bias cell, as in the
+* modulator, so the OTAs see the bias cell's corner spread. One cell serves the
+* integrating instances and one the holding ones, and every output is used.
+xbiasa vdd 0 b1a b2a b3a bias
+xbiasb vdd 0 b1b b2b b3b bias
+
 * ------------------------------------------------------------------------------
 * Stages and phases
 * ------------------------------------------------------------------------------
@@ -92,7 +94,6 @@ vvcmi vcmi 0 0.25
 
 * ota1, integrating in phase 1
 x1a  vdd1 0 s1ap s1an o1ap o1an vcm b1a high low high low rst ota1
-ib1a b1a 0 {ibias}
 xp1a o1ap o1an n1ap n1an probe vinj={vinj} iinj={iinj}
 xn1a n1ap n1an s1ap s1an vcmi integrate cf=1.0p cs={1.2p+0.8p+0.6p} cl={1.0p+0.4p+0.8p}
 bh1a h1a 0 v = (v(o1ap) + v(o1an))/2 - v(vcm) + v(x1a.vbn)
@@ -101,7 +102,6 @@ ck1a x1a.cmc 0 {cground}
 
 * ota1, holding in phase 2
 x1b  vdd 0 s1bp s1bn o1bp o1bn vcm b1b low high low high rst ota1
-ib1b b1b 0 {ibias}
 xp1b o1bp o1bn n1bp n1bn probe vinj={vinj} iinj={iinj}
 xn1b n1bp n1bn s1bp s1bn vcmi hold cf=1.0p cl=0.8p
 bh1b h1b 0 v = (v(o1bp) + v(o1bn))/2 - v(vcm) + v(x1b.vbn)
@@ -110,7 +110,6 @@ ck1b x1b.cmc 0 {cground}
 
 * ota23 as integrator 2, integrating in phase 2
 x2a  vdd2 0 s2ap s2an o2ap o2an vcm b2a low high low high rst ota23
-ib2a b2a 0 {ibias}
 xp2a o2ap o2an n2ap n2an probe vinj={vinj} iinj={iinj}
 xn2a n2ap n2an s2ap s2an vcmi integrate cf=0.4p cs=1.0p cl={0.8p+0.15p}
 bh2a h2a 0 v = (v(o2ap) + v(o2an))/2 - v(vcm) + v(x2a.vbn)
@@ -119,7 +118,6 @@ ck2a x2a.cmc 0 {cground}
 
 * ota23 as integrator 2, holding in phase 1
 x2b  vdd 0 s2bp s2bn o2bp o2bn vcm b2b high low high low rst ota23
-ib2b b2b 0 {ibias}
 xp2b o2bp o2bn n2bp n2bn probe vinj={vinj} iinj={iinj}
 xn2b n2bp n2bn s2bp s2bn vcmi hold cf=0.4p cl=0.15p
 bh2b h2b 0 v = (v(o2bp) + v(o2bn))/2 - v(vcm) + v(x2b.vbn)
@@ -128,7 +126,6 @@ ck2b x2b.cmc 0 {cground}
 
 * ota23 as integrator 3, integrating in phase 2
 x3a  vdd 0 s3ap s3an o3ap o3an vcm b3a low high low high rst ota23
-ib3a b3a 0 {ibias}
 xp3a o3ap o3an n3ap n3an probe vinj={vinj} iinj={iinj}
 xn3a n3ap n3an s3ap s3an vcmi integrate cf=1.0p cs={0.4p+0.15p+0.25p+0.8p+0.95p} cl=0.4p
 bh3a h3a 0 v = (v(o3ap) + v(o3an))/2 - v(vcm) + v(x3a.vbn)
@@ -137,7 +134,6 @@ ck3a x3a.cmc 0 {cground}
 
 * ota23 as integrator 3, holding in phase 1 (d and feedforward stay on)
 x3b  vdd 0 s3bp s3bn o3bp o3bn vcm b3b high low high low rst ota23
-ib3b b3b 0 {ibias}
 xp3b o3bp o3bn n3bp n3bn probe vinj={vinj} iinj={iinj}
 xn3b n3bp n3bn s3bp s3bn vcmi integrate cf=1.0p cs={0.8p+0.95p} cl=0.4p
 bh3b h3b 0 v = (v(o3bp) + v(o3bn))/2 - v(vcm) + v(x3b.vbn)
