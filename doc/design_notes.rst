@@ -238,12 +238,12 @@ through, not that the hazard is gone.
 =============
 
 With a packet of 9.6 levels, integrator 1 settles within 0.1 % of its own final
-value 13.3, 19.7, 15.4 and 8.6 ns after PH1D at tt, ss_hot, ss_cold and ff_cold,
+value 13.7, 20.1, 15.8 and 8.9 ns after PH1D at tt, ss_hot, ss_cold and ff_cold,
 against the specification's 28 ns and the plan's 24 ns. Integrator 2, with a
-packet of 4 levels, takes 18.4, 29.1, 20.7 and 12.5 ns against the plan's 26 ns;
-the last 0.3 % at ss_hot is a slow tail of OTA 2, and that row stands in
-``signoff/pending``. The figures are from the settling bench of the whole
-sign-off run.
+packet of 4 levels, takes 14.6, 23.6, 16.7 and 13.1 ns from the start of phase 2
+against the plan's 26 ns. Before the change to OTA 2's output stage (3.6) the
+whole sign-off run gave 18.4, 29.1, 20.7 and 12.5 ns. The new figures are from
+runs of the settling bench without mismatch.
 
 2.1 Reset that fought the OTA
 -----------------------------
@@ -308,6 +308,89 @@ Flicker noise was dominated by the current sources. They moved to longer
 channels (fold sinks L = 2 um, top sources L = 1 um) at lower cascode current,
 which leaves the input pair dominant with a corner near 370 kHz at tt (a .noise
 run of OTA 1 alone, outside the benches).
+
+3.5 Bias current at the corners
+-------------------------------
+
+The loop-gain bench takes each OTA's IB from an output of a bias cell, as the
+modulator does. Two cells serve the six OTA instances, one for the integrating
+and one for the holding phase, so every output is loaded by an OTA. The
+following table gives the lowest figure of each OTA type over its instances,
+with the former fixed 20 uA and with the bias cell (both before the change of
+3.6). OTA power is that of one instance.
+
+=========  ===========  ==========  ==========  ==========  ==========  ===========
+Corner     IB           OTA 1 gain  OTA 1 PM    OTA 2 gain  OTA 2 PM    OTA 2 CM PM
+=========  ===========  ==========  ==========  ==========  ==========  ===========
+tt         fixed        79.7 dB     68.4 deg    77.8 dB     71.7 deg    64.8 deg
+tt         bias cell    79.3 dB     68.4 deg    77.3 dB     71.7 deg    64.8 deg
+ss_hot     fixed        75.6 dB     69.6 deg    72.2 dB     72.7 deg    67.3 deg
+ss_hot     bias cell    74.7 dB     71.0 deg    72.7 dB     74.1 deg    67.4 deg
+ss_cold    fixed        79.2 dB     70.5 deg    77.6 dB     75.5 deg    64.0 deg
+ss_cold    bias cell    80.5 dB     69.7 deg    78.7 dB     72.3 deg    63.4 deg
+ff_cold    fixed        82.7 dB     66.3 deg    80.8 dB     70.1 deg    62.8 deg
+ff_cold    bias cell    83.1 dB     65.8 deg    80.6 dB     69.4 deg    62.8 deg
+=========  ===========  ==========  ==========  ==========  ==========  ===========
+
+The lowest OTA 1 common-mode margin is 68.7 degrees (ff_cold, bias cell). The power of OTA 2 shows the current that the bias cell gives. It
+draws 632, 702, 366 and 627 uW at tt, ss_hot, ss_cold and ff_cold, against 632,
+567, 555 and 702 uW at 20 uA, so the current is 24 % higher at ss_hot, 34 %
+lower at ss_cold and 11 % lower at ff_cold. The gain at ss_hot and the margins
+at ff_cold move by less than 1.5 dB and 1 degree.
+
+3.6 Settling tail of OTA 2
+--------------------------
+
+At ss_hot the error of integrator 2 falls with a time constant of 3.6 ns down
+to about 5 %, which then lengthens to about 5.5 ns below 0.3 %. The .ac loop gain of
+the same stage in the loop-gain bench is a single pole up to its 49 MHz
+crossover, with no doublet. The tail comes from the end of the transfer, where
+x2n is at 0.156 V and x2p at 0.456 V. The second-stage sink M11 (81/2 um,
+about 200 uA at ss_hot) is then at the edge of saturation. In a slow sweep of
+OTA 2 alone in resistive feedback at ss_hot the gain falls from 72.7 dB at
+balance to about 42 dB with one output at 0.15 V. The output common mode also
+moves by about 5 mV in the transfer and returns with the 20 MHz common-mode
+loop, and with unequal outputs part of that return appears as a differential
+error.
+
+Three changes were tried at ss_hot. The following table gives integrator 2's
+settling for each, with the loop-gain rows where they moved.
+
+======================================================  ==========  ===============================
+Change                                                  int2        Loop-gain bench
+======================================================  ==========  ===============================
+none                                                    29.2 ns     as in 3.5
+1: M11 and MBS at L = 1 um, same widths                 26.7 ns     OTA 2 gain 70.1 dB at ss_hot
+2: MPC 4.5 to 7 um and MPF 8 to 5.5 um                  28.2 ns     CM margin 51.4 deg at ff_cold
+3: M11 at L = 1 um and twice the width, at 162 uA       26.1 ns     CM margin 62.1 deg at ff_cold
+3, as first run, about 120 uA in M11                    23.7 ns     CM margin 59.3 deg at ss_cold
+======================================================  ==========  ===============================
+
+Change 2 gives the common-mode loop more gain and speed, and costs more
+common-mode margin than the row allows. In the first run of change 3 the
+reference MBS was a single 20 um finger against 16 fingers of 10.1 um in M11.
+The narrow fingers left about 120 uA in each sink, and OTA 2 drew 538 uW at tt
+instead of 632 uW. With matched fingers and the full current the saving was
+small, so the current density of the sink sets the tail, not its channel
+length alone. The cell now
+sets that density on purpose: MBS is 30/1 um in three fingers and M11 is 180/1
+um in 18 fingers, both of 10 um, which mirrors about 6 times the 20 uA into each sink.
+The following table gives the loop-gain bench and the settling bench at each
+corner with this output stage.
+
+=========  ===========  ==========  ==========  ===========  ==========  ==========
+Corner     OTA 2 power  OTA 2 gain  OTA 2 PM    OTA 2 CM PM  int1        int2
+=========  ===========  ==========  ==========  ===========  ==========  ==========
+tt         549 uW       74.5 dB     68.5 deg    62.5 deg     13.7 ns     14.6 ns
+ss_hot     616 uW       69.0 dB     71.1 deg    65.5 deg     20.1 ns     23.6 ns
+ss_cold    313 uW       76.1 dB     68.5 deg    60.6 deg     15.8 ns     16.7 ns
+ff_cold    543 uW       78.0 dB     65.9 deg    60.2 deg     8.9 ns      13.1 ns
+=========  ===========  ==========  ==========  ===========  ==========  ==========
+
+OTA 2 and OTA 3 each draw 83 uW less at tt, 166 uW for the pair. Integrator 2
+at ff_cold takes 13.1 ns against 12.5 ns before, as its output stage runs at
+less current. Integrator 1 took 20.12 ns at ss_hot before the change and 20.13
+ns after it.
 
 4 Quantizer
 ===========

@@ -227,13 +227,18 @@ W8) in the same form as section 1.
      - The ota_loop bench biases every OTA with a fixed 20 uA at every
        corner, while the bias cell gives -25 % to +30 % over the corners.
      - Moderate
-     - Not made yet.
-     - Listed in ``signoff/pending`` (``ota_bench_bias``).
+     - Two bias cells in the bench give each OTA its IB as in the modulator
+       (design notes, section 3.5). The current is 24 % above typical at
+       ss_hot and 34 % below at ss_cold.
+     - ``ota_dc_gain``, ``ota_phase_margin`` and ``ota_cm_phase_margin``.
    * - W5
      - Integrator 2 needs 29.1 ns at ss_hot to settle within 0.1 %.
      - Moderate
-     - Not made yet.
-     - ``int2_settling``, pending.
+     - The tail came from OTA 2's output sink near the edge of saturation at
+       the end of the transfer. The sink now runs at lower current density
+       (design notes, section 3.6), and integrator 2 settles in 23.6 ns at
+       ss_hot.
+     - ``int2_settling`` (project row, 26 ns).
    * - W6
      - ``make typical`` stops at the bench's time limit and prints no figure.
      - Moderate

@@ -52,12 +52,12 @@ C {lab_pin.sym} 280 320 0 0 {name=l113 lab=IB}
 C {lab_pin.sym} 320 290 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 320 320 0 1 {name=l115 lab=VDD}
 T {20 uA into the second-stage reference} 260 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 540 0 0 {name=MBS l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 540 0 0 {name=MBS l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 510 0 1 {name=l116 lab=vbs}
 C {lab_pin.sym} 280 540 0 0 {name=l117 lab=vbs}
 C {lab_pin.sym} 320 570 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 320 540 0 1 {name=l119 lab=VSS}
-T {second-stage reference, L 2 like M11} 260 585 0 0 0.2 0.2 {}
+T {second-stage reference, L 1 and 10 um fingers like M11} 260 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MBC1 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l120 lab=vcn}
 C {lab_pin.sym} 880 100 0 0 {name=l121 lab=IB}
@@ -172,12 +172,12 @@ C {lab_pin.sym} 3580 100 0 0 {name=l193 lab=o1p}
 C {lab_pin.sym} 3620 70 0 1 {name=l194 lab=VDD}
 C {lab_pin.sym} 3620 100 0 1 {name=l195 lab=VDD}
 T {L 0.2 keeps o1 light, gm sets the output pole} 3560 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 540 0 0 {name=M11P l=2u w=81u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 540 0 0 {name=M11P l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 510 0 1 {name=l196 lab=OUTP}
 C {lab_pin.sym} 3580 540 0 0 {name=l197 lab=vbs}
 C {lab_pin.sym} 3620 570 0 1 {name=l198 lab=VSS}
 C {lab_pin.sym} 3620 540 0 1 {name=l199 lab=VSS}
-T {L 2 for output resistance at 0.3 V} 3560 585 0 0 0.2 0.2 {}
+T {6 times MBS, low density keeps it saturated at 0.15 V} 3560 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 100 0 0 {name=CCP model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 70 0 1 {name=l200 lab=o1p}
 C {lab_pin.sym} 3900 130 0 1 {name=l201 lab=zp}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 4180 100 0 0 {name=l205 lab=o1n}
 C {lab_pin.sym} 4220 70 0 1 {name=l206 lab=VDD}
 C {lab_pin.sym} 4220 100 0 1 {name=l207 lab=VDD}
 T {as M10P} 4160 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 540 0 0 {name=M11N l=2u w=81u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 540 0 0 {name=M11N l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 510 0 1 {name=l208 lab=OUTN}
 C {lab_pin.sym} 4180 540 0 0 {name=l209 lab=vbs}
 C {lab_pin.sym} 4220 570 0 1 {name=l210 lab=VSS}
