@@ -64,19 +64,14 @@ with the kit's models; none is from the model or an extracted layout yet.
 | Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.75, 8.41 mV | 40 samples at tt |
 
 The whole-modulator rows (tone, overload, power, and the project rows
-code_delay and dac_margin) are not met yet. The loop is 1,163 transistors (the
-flash's clock drivers are shared and its SR latches leaner than in the first
-cut, and the clock generator makes the OTAs' CMFB phases). Runs with the
-34-clock reset and 10 to 25 counted clocks went through at every corner with
-the codes following the tone, where the first cut stopped a few clocks after
-reset (design notes, sections 1.4 and 6). One clock still takes about 21 s of
-one core with the build machine loaded as in CI, so a run needs about 2.5
-hours and stops at the bench's 45-minute limit, and in the CI run the ss_cold
-run stopped with a too-small time step 54 clocks after reset (design notes,
-section 6.3). With the clock generator of design note 1.5 a scratch run at
-ss_cold went through 60 counted clocks. Those rows stand in `signoff/pending`
-with that reason, as do the model, the calibration engine, its flow and the
-DAC layout, which are not built yet.
+code_delay and dac_margin) are not met in CI. The loop is 1,085 transistors,
+after three recorded rounds of cuts (design notes, sections 6.2, 6.3 and 6.5),
+and one clock still takes about 17 s of one core with the build machine
+loaded as in CI, so a 434-clock run needs about 2 hours against the bench's
+45-minute limit. Runs with the 34-clock reset and 60 counted clocks went
+through at ss_hot and ss_cold, and 20 at ff_cold, with the codes following
+the tone (design notes, sections 6.4 and 6.5). TYPICALRESULT Those rows stand
+in `signoff/pending` with that reason, as do the parts not built yet.
 
 ## Use
 
@@ -89,12 +84,9 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
-`signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
-`.ci/run` on a fresh clone took 53 minutes. The seven whole-modulator runs go
-side by side and take 45 of those minutes: six stop at the bench's 45-minute
-limit and the ss_cold run stopped after 35 minutes with a too-small time step
-(design notes, section 6.3). `make typical` is stopped by the same limit until
-the whole-modulator transient is faster.
+`signoff run signoff/dorcal.toml`. CITIME `make typical` runs the modulator
+bench at tt through benches/typical.toml, the same configuration with four
+times its time-outs, because one run takes about 2 hours.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
