@@ -22,8 +22,10 @@ Every block is transistors on the kit's devices: bias (beta multiplier with
 start-up), three two-stage Miller OTAs with switched-capacitor common-mode
 feedback, the integrators' capacitor branches, the 8-4-2-1 cap_cmim DAC, 15
 StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
-the clock generator, the last two of kit standard cells. The calibration engine,
-the loop model and the DAC layout are not built yet (see `signoff/pending`).
+the clock generator, the last two of kit standard cells. A first cut of the
+calibration engine (SystemVerilog, rtl/) passes its reset test, and its flow
+does not finish yet. MODELSTATE The DAC layout is not built yet (see
+`signoff/pending`).
 
 ## Ports
 
@@ -102,6 +104,8 @@ The following folders hold the design.
 | spice | the levels above as hand-written SPICE (integrator1 to 3, quantizer, dorcal) |
 | benches | ngspice testbenches, one for each group of rows |
 | dorcal | measurement code and the whole-modulator bench command |
+| rtl | calibration engine in SystemVerilog, with its Icarus testbenches in rtl/tb |
+| flow | the engine's OpenROAD-flow-scripts settings and figures script |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | tests | pytest cases of the measurement code, with their inputs in tests/cases |
 | doc | design notes and the review of the plan |
