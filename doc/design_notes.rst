@@ -960,3 +960,111 @@ point could be judged. The loaded stages of section 1.4 keep the step near
 0.2 ns before a phase edge at tt and ff_cold but reach about 0.3 ns at the
 slow corners, so the fix must still shorten the step there or remove the
 long ramp before PH2.
+
+7 Loop model and calibration
+============================
+
+The model bench runs the loop's state equations in numpy, with coefficients
+taken from three block runs at its own corner, and then the calibration
+engine on every case. It writes the dac, ota_loop and settling decks of the
+project with the corner's header and netlist, runs them one after the other
+and reads their results. A block run that fails, or a figure that cannot be
+read, stops the bench with an error. The following table gives the source of
+each parameter.
+
+=================================== ==========================================
+Parameter                           Source
+=================================== ==========================================
+Bit weights, a                      dac deck, charge of each bit into a held
+                                    node, and full scale against the input
+                                    branch (schematic, no mismatch)
+MSB error                           +1 % added to the weight of bit 3
+OTA DC gain                         ota_loop deck, lower of the two phases of
+                                    each stage
+Settling of integrators 1 and 2     settling deck, 0.1 % time and the phase
+                                    window at the full clock rate
+g, c, k1 and the branch capacitors  cap_cmim sizes in the netlist, 1.5 fF/um2
+                                    and 40 aF/um of edge
+d, c1, c2 c, b3, feedforward        plan
+DAC capacitance, 0.6 pF a side      plan (noise and feedback factor)
+Comparator offsets                  plan sigma of 8 mV, one draw of seed 7
+Output range                        plan, switch nodes at most VCM + 0.15 V,
+                                    quantizer 16 levels
+kT/C noise                          computed per branch, an estimate
+OTA noise                           not in the model yet
+=================================== ==========================================
+
+Each integrator's finite gain gives a leak pole and a settled share, and the
+settling residual scales the settled share further. The settling bench runs
+its clock at half rate, so the full-rate window is its own window less
+31.25 ns. The residual is then taken as one exponential tail that reaches
+0.1 % at the measured settling time, 0.001 to the power window over settling
+time. This is an estimate, because the bench gives no value beyond the end of
+its phase. The OTA gains come from the ota_loop deck, which still biases every
+OTA with a fixed 20 uA.
+
+7.1 Thermal noise
+-----------------
+
+Every branch into integrator 1 (input, DAC and resonator) adds its kT/C noise
+as white noise at the input of integrator 1, and the sampling branch of
+integrator 2 adds its own at the input of integrator 2. Each source is
+4kT C of charge per clock, differential, referred to the 32 fC of one level,
+so the noise follows the corner's temperature. The noise of the OTAs
+(thermal and 1/f, from .noise runs of each OTA in its network) is not in the
+model yet, so every SNDR below is optimistic by the plan's OTA 1 allowance of
+2 units. The budget below is printed by the bench at tt (27 C), against the
+plan's section on budgets at 125 C, in dBFS and in units of the input
+branch's 4kT/(Cs1 OSR).
+
+============== ============ ======== ==============
+Source         tt (dBFS)    Units    Plan (units)
+============== ============ ======== ==============
+input branch   -86.7        1.00     1.0
+DAC            -89.7        0.50     0.5
+resonator      -88.4        0.67     0.7
+integrator 2   -84.4        1.67     2.0
+OTA 1          not in       --       2.0
+total          -80.8                 -77.5 dBFS
+============== ============ ======== ==============
+
+7.2 Calibration engine
+----------------------
+
+The engine filters each bit stream with a fourth-order Butterworth lowpass
+at 10 kHz, decimates by 64 and removes the mean, and accumulates the 4 x 4
+second-moment matrix R. The MSB weight is held at 8, and a coordinate search
+with step halving from 1/8 to 1/2048 LSB, in 15-bit words, minimizes w'Rw over
+the three lower weights. Each step size is swept until no single step lowers
+the band power. The engine also solves R exactly, and the bench prints the
+search's largest distance from that solution.
+
+The dither is a pseudo-random sign at the quantizer input, raised in steps of
+1, 2 and 4 levels. The engine takes a pre-record of 2^14 clocks at each step
+in turn and keeps the first whose lower 3 x 3 block of R has a condition
+number below 10. It then checks the condition number again on the
+calibration record itself, and records again with the next step when it is
+10 or more. The settings are given below.
+
+======================= =====================================
+Setting                 Value
+======================= =====================================
+pre-record              2^14 clocks a dither step
+calibration record      2^20 - 2^16 clocks
+search step             1/8 to 1/2048 LSB
+search trial            16 clocks (one 4 x 4 quadratic form)
+condition limit         10
+======================= =====================================
+
+The convergence figure counts the pre-records used, every calibration record
+and the search trials. The cases are five tones at -3 dBFS across the band
+(3.958, 3.985, 4.0015, 4.022 and 4.046 MHz), an exact 4 MHz carrier at
+-3 dBFS, no input and -20 dBFS at 4.013 MHz, each over seeds 1, 2 and 3. Each
+case's weights are judged on a -3 dBFS tone over 2^17 points with a Hann
+window, at its own frequency, and at 4.0371 MHz for the carrier and the case
+with no input. The ideal-DAC figure reads the same record with the DAC's true
+weights, so that the loss holds no spread between records. A loop with an
+ideal DAC on the same input and noise is run beside it and printed as
+``ideal_loop_sndr_db``. From record to record its SNDR moves by up to
+2.5 dB against the calibrated one (3.985 MHz at tt), which is why it does
+not carry the loss. The worst case counts for every figure.

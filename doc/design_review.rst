@@ -38,7 +38,8 @@ not yet built stands in ``signoff/pending`` until that part exists.
        OTA 1 have larger referral gains.
      - Serious
      - Each source is budgeted with its own gain (section 6 of the plan).
-     - The model's noise budget, printed per source. Not built yet.
+     - The model bench's noise budget, printed per source. kT/C only; OTA
+       noise is not in the model yet.
    * - R3
      - Finite gain or settling of integrator 2 detunes the resonator; 3 % of
        g c moves the notch to 3.88 MHz.
@@ -54,14 +55,14 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Serious
      - The search works on the band's second-moment matrix over the whole
        record.
-     - Model rows over seeds and the logic bench. Not built yet.
+     - Model rows over seeds (model bench); the logic bench is not built yet.
    * - R5
      - An exact 4 MHz carrier hides DAC errors and makes bits 0 and 1
        collinear.
      - Serious
      - Dither while calibrating; the model's tone set includes one within
        2 kHz of 4 MHz.
-     - Model rows. Not built yet. The dither capacitors are built in
+     - Model rows (model bench). The dither capacitors are built in
        integrator 3 and held off.
    * - R6
      - Without a reset every OTA starts open loop and the first latch gives an
@@ -109,13 +110,14 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Weights cannot be identified for small inputs or an exact carrier.
      - Serious
      - Dither raised in steps until the condition number is below 10.
-     - Model cases at no input, -20 dBFS and an exact carrier. Not built yet.
+     - Model cases at no input, -20 dBFS and an exact carrier (model bench).
    * - R13
      - The search grid and an ill-conditioned matrix lose more than 1.5 dB.
      - Serious
      - Search down to 1/2048 LSB with repeated sweeps; the model also solves
        the matrix exactly.
-     - ``model_sndr_loss``. Not built yet.
+     - ``model_sndr_loss``; the model bench prints the search's distance
+       from the exact solution.
    * - R14
      - The plan's GBW leaves integrator 1 unsettled at the end of phase 1.
      - Moderate
@@ -125,7 +127,7 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - The model's run time in plain Python.
      - Moderate
      - Tones and seeds batched along one numpy axis.
-     - The model bench's recorded time. Not built yet.
+     - The model bench's recorded time (design notes, section 7).
    * - R16
      - RSTN released between the start of phase 1 and PH1D integrates the
        input against the reset code.

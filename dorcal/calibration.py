@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+# calibration.py    reference calibration engine for the DAC bit weights
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import signal
+
+from dorcal.loop import CLOCK_HZ, signs
+from dorcal.measure import MeasureError
+
+# ------------------------------------------------------------------------------
+# Engine settings
+# ------------------------------------------------------------------------------
+LOWPASS_HZ       = 10e3
+DECIMATION       = 64
+SETTLE_CLOCKS    = 2048           # lowpass start-up, dropped
+WORD_BITS        = 15
+WORD_LSB         = 2048           # word counts per DAC LSB
+MSB_WEIGHT       = 8
+FIRST_STEP       = WORD_LSB // 8
+CONDITION_LIMIT  = 10.0
+DITHER_LEVELS    = (1, 2, 4)
+CLOCKS_PER_TRIAL = 16             # one 4 x 4 quadratic form on one multiplier
+
+LOWPASS = signal.butter(4, LOWPASS_HZ, fs=CLOCK_HZ, output="sos")
+
+
+# ------------------------------------------------------------------------------
+# Band second-moment matrix
+# ------------------------------------------------------------------------------
+def band_matrix(codes):
+    """4 x 4 second-moment matrix of the bit streams in the observation band:
+    lowpass near 10 kHz, decimated, DC removed."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1:
+        raise MeasureError("one code stream at a time")
+    if codes.size < SETTLE_CLOCKS + 16 * DECIMATION:
+        raise MeasureError(f"{codes.size} clocks are too few for the band filter")
+    streams = signal.sosfilt(LOWPASS, signs(codes), axis=-1)
+    streams = streams[:, SETTLE_CLOCKS::DECIMATION]
+    streams = streams - streams.mean(axis=1, keepdims=True)
+    return streams @ streams.T / streams.shape[1]
+
+
+def condition(matrix):
+    """Condition number of the lower 3 x 3 block, the weights searched."""
+    return float(np.linalg.cond(np.asarray(matrix)[:3, :3]))
+
+
+# ------------------------------------------------------------------------------
+# Weight search
+# ------------------------------------------------------------------------------
+@dataclass
+class Search:
+    words:  np.ndarray            # 15-bit weight words, LSB first
+    trials: int
+
+    @property
+    def weights(self):
+        return self.words / WORD_LSB
+
+
+def search(matrix, start=(1, 2, 4)):
+    """Coordinate search with step halving on w'Rw over the three lower
+    weights, the MSB held at 8. Each step size is swept until no single step
+    lowers the band power."""
+    matrix = np.asarray(matrix, dtype=float)
+    if matrix.shape != (4, 4) or not np.all(np.isfinite(matrix)):
+        raise MeasureError("the band matrix must be a finite 4 x 4 array")
+    words = np.round(np.array([*start, MSB_WEIGHT]) * WORD_LSB).astype(np.int64)
+    top = 2 ** WORD_BITS - 1
+
+    def power(candidate):
+        return candidate @ matrix @ candidate
+
+    best = power(words)
+    trials = 0
+    step = FIRST_STEP
+    while step >= 1:
+        moved = True
+        while moved:
+            moved = False
+            for bit in range(3):
+                for direction in (1, -1):
+                    candidate = words.copy()
+                    candidate[bit] = np.clip(candidate[bit] + direction * step, 0, top)
+                    trials += 1
+                    trial = power(candidate)
+                    if trial < best:
+                        words, best, moved = candidate, trial, True
+                        break
+        step //= 2
+    return Search(words=words, trials=trials)
+
+
+def exact(matrix):
+    """Weights that minimize w'Rw exactly with the MSB held at 8."""
+    matrix = np.asarray(matrix, dtype=float)
+    lower = np.linalg.solve(matrix[:3, :3], matrix[:3, 3])
+    return np.concatenate([-MSB_WEIGHT * lower, [MSB_WEIGHT]])
+
+
+# ------------------------------------------------------------------------------
+# Dither choice
+# ------------------------------------------------------------------------------
+def choose_dither(conditions):
+    """Index of the first dither step whose condition number is below the
+    limit, or of the last step when none is."""
+    conditions = np.asarray(conditions, dtype=float)
+    if conditions.size != len(DITHER_LEVELS):
+        raise MeasureError(f"{conditions.size} condition numbers for {len(DITHER_LEVELS)} steps")
+    if np.any(np.isnan(conditions)):
+        raise MeasureError("condition numbers are not numbers")
+    good = np.flatnonzero(conditions < CONDITION_LIMIT)
+    return int(good[0]) if good.size else len(DITHER_LEVELS) - 1

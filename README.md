@@ -22,8 +22,10 @@ Every block is transistors on the kit's devices: bias (beta multiplier with
 start-up), three two-stage Miller OTAs with switched-capacitor common-mode
 feedback, the integrators' capacitor branches, the 8-4-2-1 cap_cmim DAC, 15
 StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
-the clock generator, the last two of kit standard cells. The calibration engine,
-the loop model and the DAC layout are not built yet (see `signoff/pending`).
+the clock generator, the last two of kit standard cells. The loop model and its
+Python calibration engine are a first cut (design notes, section 7). The
+SystemVerilog calibration engine and the DAC layout are not built yet (see
+`signoff/pending`).
 
 ## Ports
 
@@ -75,8 +77,8 @@ hours and stops at the bench's 45-minute limit, and in the CI run the ss_cold
 run stopped with a too-small time step 54 clocks after reset (design notes,
 section 6.3). With the clock generator of design note 1.5 a scratch run at
 ss_cold went through 60 counted clocks. Those rows stand in `signoff/pending`
-with that reason, as do the model, the calibration engine, its flow and the
-DAC layout, which are not built yet.
+with that reason, as do the calibration engine, its flow and the DAC layout,
+which are not built yet, and the model rows until the model meets them.
 
 ## Use
 
@@ -109,7 +111,7 @@ The following folders hold the design.
 | xschem | leaf cells as xschem schematics |
 | spice | the levels above as hand-written SPICE (integrator1 to 3, quantizer, dorcal) |
 | benches | ngspice testbenches, one for each group of rows |
-| dorcal | measurement code and the whole-modulator bench command |
+| dorcal | measurement code, the whole-modulator bench command, and the loop model with its calibration engine |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | tests | pytest cases of the measurement code, with their inputs in tests/cases |
 | doc | design notes and the review of the plan |
