@@ -1068,3 +1068,76 @@ ideal DAC on the same input and noise is run beside it and printed as
 ``ideal_loop_sndr_db``. From record to record its SNDR moves by up to
 2.5 dB against the calibrated one (3.985 MHz at tt), which is why it does
 not carry the loss. The worst case counts for every figure.
+
+7.3 Figures
+-----------
+
+The figures below are from ``signoff sim`` runs of the model bench at three
+corners with no mismatch, one corner at a time, each on one core, with up to
+two runs side by side. Every figure is from the model on schematic block
+runs. SNDR rows are worst cases over the 24 cases, and the run time includes
+the three block runs.
+
+============================== ========== ========== ========== ==============
+Figure                         tt         ss_cold    ff_cold    Limit
+============================== ========== ========== ========== ==============
+``sndr_db``                    66.73      66.27      68.61      at least 66
+``sndr_loss_db``               3.28       4.36       1.33       at most 1.5
+``converge_clocks``            1,034,080  1,033,952  1,034,048  at most 2^20
+``ideal_sndr_db``              68.46      69.06      69.08
+``uncalibrated_sndr_db``       48.07      48.04      48.02
+``weight_error_lsb``           0.0020     0.0023     0.0022
+``search_distance_lsb``        0.00044    0.00038    0.00058
+``condition_max``              6.63       5.92       5.89
+``gc``                         1.9974     1.9970     1.9979
+``thermal_noise_dbfs``         -80.8      -81.9      -81.9
+run time                       496 s      552 s      593 s
+============================== ========== ========== ========== ==============
+
+``model_sndr`` and ``model_convergence`` are met at the three corners run.
+``model_sndr_loss`` is missed at tt and ss_cold and met at ff_cold, and the
+stretch row is missed at all three. At tt and ss_cold the worst case is
+calibration at -20 dBFS with seed 3, judged on a -3 dBFS tone at 4.013 MHz,
+which gives 66.73 and 66.27 dB after calibration against 70.01 and 70.63 dB
+with the true weights. At ff_cold the same case gives 0.93 dB, and the worst
+loss is 1.33 dB (-20 dBFS, seed 1). The small changes of the block figures
+between corners give each run a different record, so the worst loss moves by
+about 3 dB between records of the same case. Three seeds are too few to give
+the rows a stable figure. DAC harmonics of a tone within about 17 kHz of 4 MHz fold
+into the band, so that case needs the lower weights within about 0.001 LSB,
+and the engine leaves them 0.002 LSB from the DAC's true weights. The search
+itself ends within 0.0005 LSB of the exact solution of R, so the error lies
+in R. In scratch runs of the loop alone at -3 dBFS and 4.0015 MHz with one
+level of dither, the weights of R's exact solution were 0.0001 to 0.0007 LSB
+from the true ones over 2^20 clocks without thermal noise, against 0.0002 to
+0.0025 LSB with it. The branches' kT/C noise enters integrator 1 beside the
+DAC and passes the calibration band with unity gain. Within 2^20 clocks it
+therefore sets the accuracy of the weights. A lowpass at 3 kHz or 30 kHz, or a band from
+2 to 10 kHz, did no better in those runs. OTA 1's noise, 1/f noise included,
+will add to it.
+
+Of each run, the loop model and the engine took 1.4 to 1.6 minutes and the
+settling deck 6.0 to 7.2 minutes, so the bench takes longer than the plan's
+5 minutes. A shorter settling deck of the model's own is the next step.
+
+The calibration record now takes almost the whole of the 2^20 clocks. A case
+whose condition number passes on the pre-record and fails on the record is
+recorded again and then misses ``model_convergence``. None did at these
+corners.
+
+7.4 Dither swing
+----------------
+
+The bench prints the peaks of x1, x2 and y over every calibration record
+against the plan's range: 9.4 levels for x1 (16 mV a level a side), 3.75
+levels for x2 (40 mV a level) and 16 levels for y at the quantizer. Every case
+exceeds it at every corner run. At tt one level of dither at -3 dBFS gives
+x1 9.3, x2 6.5 and y 16.3, two levels give x2 8.5 and y 19.7, and four levels
+with no input or at -20 dBFS give x1 14.5 to 15.2, x2 10.0 to 10.2 and y
+16.0 to 17.6. Without dither x2 already peaks at 4.1 levels at -3 dBFS. Smaller
+dither steps do not help, because the condition number needs them: at -3 dBFS
+and 4.0015 MHz it was 54 without dither (scratch run of the loop alone), and
+at -20 dBFS two levels left it at 13 to 15. The range of x2 and y, or the
+dither's shaping, must therefore change before calibration can run within
+range. The model leaves the states unclipped, so its figures hold for OTAs
+that swing that far.

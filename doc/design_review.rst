@@ -141,10 +141,13 @@ not yet built stands in ``signoff/pending`` until that part exists.
        clocks) gave x2 at 5 levels with no input and 7.7 levels at -3 dBFS,
        against 4 at -3 dBFS without dither.
      - Serious
-     - Still open. The dither steps and the swing budget with dither on must
-       be set together with the model, which takes the OTAs' measured output
-       range.
-     - Listed in ``signoff/pending`` (``dither_swing``).
+     - Still open. The model bench prints the peaks of x1, x2 and y over
+       every calibration record against the plan's range, and every case
+       exceeds it (x2 6.5 levels with one level of dither at -3 dBFS, against
+       3.75). The dither steps that the condition number needs do not fit the
+       range (design notes, section 7.4).
+     - Listed in ``signoff/pending`` (``dither_swing``); the model bench's
+       ``dither_cases_over_range``.
    * - C2
      - Dither chosen on a pre-record freezes wrong weights when the input
        level changes.

@@ -15,7 +15,7 @@ import numpy as np
 from dorcal import calibration, dacweights, loop, measure, settling
 from dorcal.measure import MeasureError
 
-ROOT    = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 
 # ------------------------------------------------------------------------------
