@@ -1072,51 +1072,60 @@ not carry the loss. The worst case counts for every figure.
 7.3 Figures
 -----------
 
-The figures below are from ``signoff sim`` runs of the model bench at three
-corners with no mismatch, one corner at a time, each on one core, with up to
-two runs side by side. Every figure is from the model on schematic block
+The figures below are from ``signoff sim`` runs of the model bench at the
+four corners with no mismatch, each run on one core, with up to two runs
+side by side. Every figure is from the model on schematic block
 runs. SNDR rows are worst cases over the 24 cases, and the run time includes
 the three block runs.
 
-============================== ========== ========== ========== ==============
-Figure                         tt         ss_cold    ff_cold    Limit
-============================== ========== ========== ========== ==============
-``sndr_db``                    66.73      66.27      68.61      at least 66
-``sndr_loss_db``               3.28       4.36       1.33       at most 1.5
-``converge_clocks``            1,034,080  1,033,952  1,034,048  at most 2^20
-``ideal_sndr_db``              68.46      69.06      69.08
-``uncalibrated_sndr_db``       48.07      48.04      48.02
-``weight_error_lsb``           0.0020     0.0023     0.0022
-``search_distance_lsb``        0.00044    0.00038    0.00058
-``condition_max``              6.63       5.92       5.89
-``gc``                         1.9974     1.9970     1.9979
-``thermal_noise_dbfs``         -80.8      -81.9      -81.9
-run time                       496 s      552 s      593 s
-============================== ========== ========== ========== ==============
+============================== ========== ========== ========== ========== ==============
+Figure                         tt         ss_hot     ss_cold    ff_cold    Limit
+============================== ========== ========== ========== ========== ==============
+``sndr_db``                    66.73      66.76      66.27      68.61      at least 66
+``sndr_loss_db``               3.28       2.64       4.36       1.33       at most 1.5
+``converge_clocks``            1,034,080  1,034,064  1,033,952  1,034,048  at most 2^20
+``ideal_sndr_db``              68.46      68.18      69.06      69.08
+``uncalibrated_sndr_db``       48.07      48.05      48.04      48.02
+``weight_error_lsb``           0.0020     0.0025     0.0023     0.0022
+``search_distance_lsb``        0.00044    0.00049    0.00038    0.00058
+``condition_max``              6.63       6.34       5.92       5.89
+``gc``                         1.9974     1.9925     1.9970     1.9979
+``thermal_noise_dbfs``         -80.8      -79.6      -81.9      -81.9
+run time                       496 s      505 s      552 s      593 s
+============================== ========== ========== ========== ========== ==============
 
-``model_sndr`` and ``model_convergence`` are met at the three corners run.
-``model_sndr_loss`` is missed at tt and ss_cold and met at ff_cold, and the
-stretch row is missed at all three. At tt and ss_cold the worst case is
+``model_sndr`` and ``model_convergence`` are met at the four corners.
+``model_sndr_loss`` is missed at tt, ss_hot and ss_cold and met at ff_cold,
+and the stretch row is missed at all four. At tt and ss_cold the worst case is
 calibration at -20 dBFS with seed 3, judged on a -3 dBFS tone at 4.013 MHz,
 which gives 66.73 and 66.27 dB after calibration against 70.01 and 70.63 dB
-with the true weights. At ff_cold the same case gives 0.93 dB, and the worst
-loss is 1.33 dB (-20 dBFS, seed 1). The small changes of the block figures
-between corners give each run a different record, so the worst loss moves by
-about 3 dB between records of the same case. Three seeds are too few to give
-the rows a stable figure. DAC harmonics of a tone within about 17 kHz of 4 MHz fold
-into the band, so that case needs the lower weights within about 0.001 LSB,
-and the engine leaves them 0.002 LSB from the DAC's true weights. The search
-itself ends within 0.0005 LSB of the exact solution of R, so the error lies
-in R. In scratch runs of the loop alone at -3 dBFS and 4.0015 MHz with one
-level of dither, the weights of R's exact solution were 0.0001 to 0.0007 LSB
-from the true ones over 2^20 clocks without thermal noise, against 0.0002 to
+with the true weights. At ss_hot and ff_cold the worst loss is 2.64 and
+1.33 dB (-20 dBFS, seed 1), and seed 3 gives 1.33 and 0.93 dB. The small
+changes of the block figures between corners give each run a different
+record, so the loss of one case moves by about 3 dB from record to record.
+Three seeds are too few to give the rows a stable figure.
+
+DAC harmonics of a tone within about 17 kHz of 4 MHz fold into the band, so
+such a tone needs the lower weights within about 0.001 LSB, and the engine
+leaves them 0.002 to 0.0025 LSB from the DAC's true weights. The search itself
+ends within 0.0006 LSB of the exact solution of R, so the error lies in R. In
+scratch runs of the loop alone at -3 dBFS and 4.0015 MHz with one level of
+dither, the weights of R's exact solution were 0.0001 to 0.0007 LSB from the
+true ones over 2^20 clocks without thermal noise, against 0.0002 to
 0.0025 LSB with it. The branches' kT/C noise enters integrator 1 beside the
 DAC and passes the calibration band with unity gain. Within 2^20 clocks it
-therefore sets the accuracy of the weights. A lowpass at 3 kHz or 30 kHz, or a band from
-2 to 10 kHz, did no better in those runs. OTA 1's noise, 1/f noise included,
-will add to it.
+therefore sets the accuracy of the weights. A lowpass at 3 kHz or 30 kHz, or
+a band from 2 to 10 kHz, did no better in those runs. OTA 1's noise, 1/f noise
+included, will add to it.
 
-Of each run, the loop model and the engine took 1.4 to 1.6 minutes and the
+At ss_hot, g c as transferred is 1.9925, 0.38 % below 2 and past the plan's
+0.3 % tuning budget. Integrator 2 settles in 29.2 ns against a full-rate
+window of 27.2 ns there, and the one-pole tail then leaves 0.16 % of each
+transfer, against 0.002 % at tt. The notch moves to 3.9916 MHz. Because that
+residual is an extrapolation, it should be replaced by a run that ends at the
+true phase edge.
+
+Of each run, the loop model and the engine took 0.8 to 1.6 minutes and the
 settling deck 6.0 to 7.2 minutes, so the bench takes longer than the plan's
 5 minutes. A shorter settling deck of the model's own is the next step.
 
@@ -1134,7 +1143,8 @@ levels for x2 (40 mV a level) and 16 levels for y at the quantizer. Every case
 exceeds it at every corner run. At tt one level of dither at -3 dBFS gives
 x1 9.3, x2 6.5 and y 16.3, two levels give x2 8.5 and y 19.7, and four levels
 with no input or at -20 dBFS give x1 14.5 to 15.2, x2 10.0 to 10.2 and y
-16.0 to 17.6. Without dither x2 already peaks at 4.1 levels at -3 dBFS. Smaller
+16.0 to 17.6. Without dither x2 already peaks at 4.1 levels at -3 dBFS (scratch
+run of the loop alone). Smaller
 dither steps do not help, because the condition number needs them: at -3 dBFS
 and 4.0015 MHz it was 54 without dither (scratch run of the loop alone), and
 at -20 dBFS two levels left it at 13 to 15. The range of x2 and y, or the
