@@ -1237,3 +1237,194 @@ not shown met. A run of the stock gcd example on this machine spent 2 minutes
 in global routing and more than 3 in detailed routing with the platform's own
 tracks, so the engine may not fit the 15 minutes that the plan gives the logic
 benches.
+
+8 Loop model and calibration
+============================
+
+The model bench runs the loop's state equations in numpy, with coefficients
+taken from three block runs at its own corner, and then the calibration
+engine on every case. It writes the dac, ota_loop and settling decks of the
+project with the corner's header and netlist, runs them one after the other
+and reads their results. A block run that fails, or a figure that cannot be
+read, stops the bench with an error. The following table gives the source of
+each parameter.
+
+=================================== ==========================================
+Parameter                           Source
+=================================== ==========================================
+Bit weights, a                      dac deck, charge of each bit into a held
+                                    node, and full scale against the input
+                                    branch (schematic, no mismatch)
+MSB error                           +1 % added to the weight of bit 3
+OTA DC gain                         ota_loop deck, lower of the two phases of
+                                    each stage
+Settling of integrators 1 and 2     settling deck, 0.1 % time and the phase
+                                    window at the full clock rate
+g, c, k1 and the branch capacitors  cap_cmim sizes in the netlist, 1.5 fF/um2
+                                    and 40 aF/um of edge
+d, c1, c2 c, b3, feedforward        plan
+DAC capacitance, 0.6 pF a side      plan (noise and feedback factor)
+Comparator offsets                  plan sigma of 8 mV, one draw of seed 7
+Output range                        plan, switch nodes at most VCM + 0.15 V,
+                                    quantizer 16 levels
+kT/C noise                          computed per branch, an estimate
+OTA noise                           not in the model yet
+=================================== ==========================================
+
+Each integrator's finite gain gives a leak pole and a settled share, and the
+settling residual scales the settled share further. The settling bench runs
+its clock at half rate, so the full-rate window is its own window less
+31.25 ns. The residual is then taken as one exponential tail that reaches
+0.1 % at the measured settling time, 0.001 to the power window over settling
+time. This is an estimate, because the bench gives no value beyond the end of
+its phase. The OTA gains come from the ota_loop deck, which still biases every
+OTA with a fixed 20 uA.
+
+8.1 Thermal noise
+-----------------
+
+Every branch into integrator 1 (input, DAC and resonator) adds its kT/C noise
+as white noise at the input of integrator 1, and the sampling branch of
+integrator 2 adds its own at the input of integrator 2. Each source is
+4kT C of charge per clock, differential, referred to the 32 fC of one level,
+so the noise follows the corner's temperature. The noise of the OTAs
+(thermal and 1/f, from .noise runs of each OTA in its network) is not in the
+model yet, so every SNDR below is optimistic by the plan's OTA 1 allowance of
+2 units. The budget below is printed by the bench at tt (27 C), against the
+plan's section on budgets at 125 C, in dBFS and in units of the input
+branch's 4kT/(Cs1 OSR).
+
+============== ============ ======== ==============
+Source         tt (dBFS)    Units    Plan (units)
+============== ============ ======== ==============
+input branch   -86.7        1.00     1.0
+DAC            -89.7        0.50     0.5
+resonator      -88.4        0.67     0.7
+integrator 2   -84.4        1.67     2.0
+OTA 1          not in       --       2.0
+total          -80.8                 -77.5 dBFS
+============== ============ ======== ==============
+
+8.2 Calibration engine
+----------------------
+
+The engine filters each bit stream with a fourth-order Butterworth lowpass
+at 10 kHz, decimates by 64 and removes the mean, and accumulates the 4 x 4
+second-moment matrix R. The MSB weight is held at 8, and a coordinate search
+with step halving from 1/8 to 1/2048 LSB, in 15-bit words, minimizes w'Rw over
+the three lower weights. Each step size is swept until no single step lowers
+the band power. The engine also solves R exactly, and the bench prints the
+search's largest distance from that solution.
+
+The dither is a pseudo-random sign at the quantizer input, raised in steps of
+1, 2 and 4 levels. The engine takes a pre-record of 2^14 clocks at each step
+in turn and keeps the first whose lower 3 x 3 block of R has a condition
+number below 10. It then checks the condition number again on the
+calibration record itself, and records again with the next step when it is
+10 or more. The settings are given below.
+
+======================= =====================================
+Setting                 Value
+======================= =====================================
+pre-record              2^14 clocks a dither step
+calibration record      2^20 - 2^16 clocks
+search step             1/8 to 1/2048 LSB
+search trial            16 clocks (one 4 x 4 quadratic form)
+condition limit         10
+======================= =====================================
+
+The convergence figure counts the pre-records used, every calibration record
+and the search trials. The cases are five tones at -3 dBFS across the band
+(3.958, 3.985, 4.0015, 4.022 and 4.046 MHz), an exact 4 MHz carrier at
+-3 dBFS, no input and -20 dBFS at 4.013 MHz, each over seeds 1, 2 and 3. Each
+case's weights are judged on a -3 dBFS tone over 2^17 points with a Hann
+window, at its own frequency, and at 4.0371 MHz for the carrier and the case
+with no input. The ideal-DAC figure reads the same record with the DAC's true
+weights, so that the loss holds no spread between records. A loop with an
+ideal DAC on the same input and noise is run beside it and printed as
+``ideal_loop_sndr_db``. From record to record its SNDR moves by up to
+2.5 dB against the calibrated one (3.985 MHz at tt), which is why it does
+not carry the loss. The worst case counts for every figure.
+
+8.3 Figures
+-----------
+
+The figures below are from ``signoff sim`` runs of the model bench at the
+four corners with no mismatch, each run on one core, with up to two runs
+side by side. Every figure is from the model on schematic block
+runs. SNDR rows are worst cases over the 24 cases, and the run time includes
+the three block runs.
+
+============================== ========== ========== ========== ========== ==============
+Figure                         tt         ss_hot     ss_cold    ff_cold    Limit
+============================== ========== ========== ========== ========== ==============
+``sndr_db``                    66.73      66.76      66.27      68.61      at least 66
+``sndr_loss_db``               3.28       2.64       4.36       1.33       at most 1.5
+``converge_clocks``            1,034,080  1,034,064  1,033,952  1,034,048  at most 2^20
+``ideal_sndr_db``              68.46      68.18      69.06      69.08
+``uncalibrated_sndr_db``       48.07      48.05      48.04      48.02
+``weight_error_lsb``           0.0020     0.0025     0.0023     0.0022
+``search_distance_lsb``        0.00044    0.00049    0.00038    0.00058
+``condition_max``              6.63       6.34       5.92       5.89
+``gc``                         1.9974     1.9925     1.9970     1.9979
+``thermal_noise_dbfs``         -80.8      -79.6      -81.9      -81.9
+run time                       496 s      505 s      552 s      593 s
+============================== ========== ========== ========== ========== ==============
+
+``model_sndr`` and ``model_convergence`` are met at the four corners.
+``model_sndr_loss`` is missed at tt, ss_hot and ss_cold and met at ff_cold,
+and the stretch row is missed at all four. At tt and ss_cold the worst case is
+calibration at -20 dBFS with seed 3, judged on a -3 dBFS tone at 4.013 MHz,
+which gives 66.73 and 66.27 dB after calibration against 70.01 and 70.63 dB
+with the true weights. At ss_hot and ff_cold the worst loss is 2.64 and
+1.33 dB (-20 dBFS, seed 1), and seed 3 gives 1.33 and 0.93 dB. The small
+changes of the block figures between corners give each run a different
+record, so the loss of one case moves by about 3 dB from record to record.
+Three seeds are too few to give the rows a stable figure.
+
+DAC harmonics of a tone within about 17 kHz of 4 MHz fold into the band, so
+such a tone needs the lower weights within about 0.001 LSB, and the engine
+leaves them 0.002 to 0.0025 LSB from the DAC's true weights. The search itself
+ends within 0.0006 LSB of the exact solution of R, so the error lies in R. In
+scratch runs of the loop alone at -3 dBFS and 4.0015 MHz with one level of
+dither, the weights of R's exact solution were 0.0001 to 0.0007 LSB from the
+true ones over 2^20 clocks without thermal noise, against 0.0002 to
+0.0025 LSB with it. The branches' kT/C noise enters integrator 1 beside the
+DAC and passes the calibration band with unity gain. Within 2^20 clocks it
+therefore sets the accuracy of the weights. A lowpass at 3 kHz or 30 kHz, or
+a band from 2 to 10 kHz, did no better in those runs. OTA 1's noise, 1/f noise
+included, will add to it.
+
+At ss_hot, g c as transferred is 1.9925, 0.38 % below 2 and past the plan's
+0.3 % tuning budget. Integrator 2 settles in 29.2 ns against a full-rate
+window of 27.2 ns there, and the one-pole tail then leaves 0.16 % of each
+transfer, against 0.002 % at tt. The notch moves to 3.9916 MHz. Because that
+residual is an extrapolation, it should be replaced by a run that ends at the
+true phase edge.
+
+Of each run, the loop model and the engine took 0.8 to 1.6 minutes and the
+settling deck 6.0 to 7.2 minutes, so the bench takes longer than the plan's
+5 minutes. A shorter settling deck of the model's own is the next step.
+
+The calibration record now takes almost the whole of the 2^20 clocks. A case
+whose condition number passes on the pre-record and fails on the record is
+recorded again and then misses ``model_convergence``. None did at these
+corners.
+
+8.4 Dither swing
+----------------
+
+The bench prints the peaks of x1, x2 and y over every calibration record
+against the plan's range: 9.4 levels for x1 (16 mV a level a side), 3.75
+levels for x2 (40 mV a level) and 16 levels for y at the quantizer. Every case
+exceeds it at every corner run. At tt one level of dither at -3 dBFS gives
+x1 9.3, x2 6.5 and y 16.3, two levels give x2 8.5 and y 19.7, and four levels
+with no input or at -20 dBFS give x1 14.5 to 15.2, x2 10.0 to 10.2 and y
+16.0 to 17.6. Without dither x2 already peaks at 4.1 levels at -3 dBFS (scratch
+run of the loop alone). Smaller
+dither steps do not help, because the condition number needs them: at -3 dBFS
+and 4.0015 MHz it was 54 without dither (scratch run of the loop alone), and
+at -20 dBFS two levels left it at 13 to 15. The range of x2 and y, or the
+dither's shaping, must therefore change before calibration can run within
+range. The model leaves the states unclipped, so its figures hold for OTAs
+that swing that far.

@@ -24,7 +24,8 @@ feedback, the integrators' capacitor branches, the 8-4-2-1 cap_cmim DAC, 15
 StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. A first cut of the
 calibration engine (SystemVerilog, rtl/) passes its reset test, and its flow
-does not finish yet. MODELSTATE The DAC layout is not built yet (see
+does not finish yet. The loop model and its Python calibration engine are a first cut (design
+notes, section 8). The DAC layout is not built yet (see
 `signoff/pending`).
 
 ## Ports
@@ -103,7 +104,7 @@ The following folders hold the design.
 | xschem | leaf cells as xschem schematics |
 | spice | the levels above as hand-written SPICE (integrator1 to 3, quantizer, dorcal) |
 | benches | ngspice testbenches, one for each group of rows |
-| dorcal | measurement code and the whole-modulator bench command |
+| dorcal | measurement code, the whole-modulator bench command, and the loop model with its calibration engine |
 | rtl | calibration engine in SystemVerilog, with its Icarus testbenches in rtl/tb |
 | flow | the engine's OpenROAD-flow-scripts settings and figures script |
 | signoff | sign-off configuration, the specification's limits and the pending list |
