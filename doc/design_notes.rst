@@ -1350,37 +1350,35 @@ not carry the loss. The worst case counts for every figure.
 -----------
 
 The figures below are from ``signoff sim`` runs of the model bench at the
-four corners with no mismatch, each run on one core, with up to two runs
-side by side. Every figure is from the model on schematic block
-runs. SNDR rows are worst cases over the 24 cases, and the run time includes
-the three block runs.
+four corners with no mismatch, the four side by side on the loaded build
+machine, on the design with OTA 2 of section 3.6. Every figure is from the
+model on schematic block runs. SNDR rows are worst cases over the 24 cases.
 
 ============================== ========== ========== ========== ========== ==============
 Figure                         tt         ss_hot     ss_cold    ff_cold    Limit
 ============================== ========== ========== ========== ========== ==============
-``sndr_db``                    66.73      66.76      66.27      68.61      at least 66
-``sndr_loss_db``               3.28       2.64       4.36       1.33       at most 1.5
-``converge_clocks``            1,034,080  1,034,064  1,033,952  1,034,048  at most 2^20
-``ideal_sndr_db``              68.46      68.18      69.06      69.08
-``uncalibrated_sndr_db``       48.07      48.05      48.04      48.02
-``weight_error_lsb``           0.0020     0.0025     0.0023     0.0022
-``search_distance_lsb``        0.00044    0.00049    0.00038    0.00058
-``condition_max``              6.63       6.34       5.92       5.89
-``gc``                         1.9974     1.9925     1.9970     1.9979
+``sndr_db``                    67.21      65.30      66.67      67.88      at least 66
+``sndr_loss_db``               3.04       4.30       3.40       2.44       at most 1.5
+``converge_clocks``            1,034,100  1,034,000  1,034,000  1,033,900  at most 2^20
+``ideal_sndr_db``              68.85      67.97      69.01      69.17
+``uncalibrated_sndr_db``       48.05      48.05      48.05      48.05
+``weight_error_lsb``           0.0025     0.0035     0.0025     0.0020
+``search_distance_lsb``        0.00031    0.00062    0.00048    0.00055
+``condition_max``              6.38       6.56       6.28       6.59
+``gc``                         1.9970     1.9938     1.9972     1.9977
 ``thermal_noise_dbfs``         -80.8      -79.6      -81.9      -81.9
-run time                       496 s      505 s      552 s      593 s
+settling deck                  6.7 min    6.5 min    7.2 min    6.9 min
+model and engine               1.3 min    1.3 min    1.3 min    1.3 min
 ============================== ========== ========== ========== ========== ==============
 
-``model_sndr`` and ``model_convergence`` are met at the four corners.
-``model_sndr_loss`` is missed at tt, ss_hot and ss_cold and met at ff_cold,
-and the stretch row is missed at all four. At tt and ss_cold the worst case is
-calibration at -20 dBFS with seed 3, judged on a -3 dBFS tone at 4.013 MHz,
-which gives 66.73 and 66.27 dB after calibration against 70.01 and 70.63 dB
-with the true weights. At ss_hot and ff_cold the worst loss is 2.64 and
-1.33 dB (-20 dBFS, seed 1), and seed 3 gives 1.33 and 0.93 dB. The small
-changes of the block figures between corners give each run a different
-record, so the loss of one case moves by about 3 dB from record to record.
-Three seeds are too few to give the rows a stable figure.
+``model_convergence`` is met at the four corners. ``model_sndr`` is missed at
+ss_hot and met at the other three, and ``model_sndr_loss`` and the stretch row
+are missed at all four. Runs of the same bench on the design before the OTA 2
+change gave 66.73, 66.76, 66.27 and 68.61 dB and losses of 3.28, 2.64, 4.36
+and 1.33 dB (tt, ss_hot, ss_cold, ff_cold), so the small changes of the block
+figures give each run a different record, and the loss of one case moves by
+about 3 dB from record to record. Three seeds are too few to give the rows a
+stable figure.
 
 DAC harmonics of a tone within about 17 kHz of 4 MHz fold into the band, so
 such a tone needs the lower weights within about 0.001 LSB, and the engine
@@ -1395,12 +1393,11 @@ therefore sets the accuracy of the weights. A lowpass at 3 kHz or 30 kHz, or
 a band from 2 to 10 kHz, did no better in those runs. OTA 1's noise, 1/f noise
 included, will add to it.
 
-At ss_hot, g c as transferred is 1.9925, 0.38 % below 2 and past the plan's
-0.3 % tuning budget. Integrator 2 settles in 29.2 ns against a full-rate
-window of 27.2 ns there, and the one-pole tail then leaves 0.16 % of each
-transfer, against 0.002 % at tt. The notch moves to 3.9916 MHz. Because that
-residual is an extrapolation, it should be replaced by a run that ends at the
-true phase edge.
+At ss_hot, g c as transferred was 1.9925 before the OTA 2 change, 0.38 %
+below 2 and past the plan's 0.3 % tuning budget, and is 1.9938 now (0.31 %).
+The residual behind it is a one-pole extrapolation of the settling bench's
+waveform to the end of the phase, so it should be replaced by a run that ends
+at the true phase edge.
 
 Of each run, the loop model and the engine took 0.8 to 1.6 minutes and the
 settling deck 6.0 to 7.2 minutes, so the bench takes longer than the plan's

@@ -73,7 +73,7 @@ and one clock still takes about 17 s of one core with the build machine
 loaded as in CI, so a 434-clock run needs about 2 hours against the bench's
 45-minute limit. Runs with the 34-clock reset and 60 counted clocks went
 through at ss_hot and ss_cold, and 20 at ff_cold, with the codes following
-the tone (design notes, sections 6.4 and 6.5). TYPICALRESULT Those rows stand
+the tone (design notes, sections 6.4 and 6.5). Those rows stand
 in `signoff/pending` with that reason, as do the parts not built yet.
 
 ## Use
@@ -87,7 +87,7 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
-`signoff run signoff/dorcal.toml`. CITIME `make typical` runs the modulator
+`signoff run signoff/dorcal.toml`. `make typical` runs the modulator
 bench at tt through benches/typical.toml, the same configuration with four
 times its time-outs, because one run takes about 2 hours.
 
