@@ -1110,6 +1110,9 @@ the stop and 20 clocks after reset with the tone in the codes (10 10 5 4 9 11
 The bench now uses a 1 ns largest step. That also puts a point at every
 nanosecond of the supply ramp, which the start-up guard source of 6.2 did, so
 the guard source is gone.
+In the CI run of the sign-off at the end of this round (commit d4818e8, the
+seven long runs side by side) every run reached the bench's 45-minute limit,
+and none stopped with a too-small time step.
 
 Three rounds of cuts (6.2, 6.3 and this one) have taken the loop from 13 s a
 clock on an idle core (6.2) to about 11 s (that figure less the 15 % of the

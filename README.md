@@ -48,23 +48,29 @@ The top cell `dorcal` (spice/dorcal.sp) has the following ports.
 ## Results
 
 The table below gives the figures of the last CI run of `make test` on a
-fresh clone (`signoff run signoff/dorcal.toml`, verdict SIGNOFF OPEN),
-worst case over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the
-row says otherwise. Every figure is from the schematic, simulated in ngspice
-with the kit's models; none is from the model or an extracted layout yet.
+fresh clone (`signoff run signoff/dorcal.toml`, verdict SIGNOFF OPEN, 65
+minutes on the 8-core build machine), worst case over the four corners (tt,
+ss_hot, ss_cold, ff_cold) unless the row says otherwise. The transistor
+figures are from the schematic, simulated in ngspice with the kit's models,
+and the model rows from the Python loop model fed by block runs on the
+schematic. None is from an extracted layout yet.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| OTA DC gain in its SC loop, each stage and phase | at least 60 dB | 73.6 dB | ss_hot |
-| OTA phase margin, differential | at least 55 deg | 66.3 deg | ff_cold |
-| OTA phase margin, common mode | at least 55 deg | 62.8 deg | ff_cold |
-| Integrator 1 settling to 0.1 %, from PH1D | at most 28 ns | 19.7 ns | ss_hot |
-| Quantizer offset sigma, lowest comparator, 1.08 V | at most 15 mV | 8.10 mV | 40 samples at tt |
+| OTA DC gain in its SC loop, each stage and phase | at least 60 dB | 69.0 dB | ss_hot |
+| OTA phase margin, differential | at least 55 deg | 65.8 deg | ff_cold |
+| OTA phase margin, common mode | at least 55 deg | 60.2 deg | ff_cold |
+| Integrator 1 settling to 0.1 %, from PH1D | at most 28 ns | 20.1 ns | ss_hot |
+| Quantizer offset sigma, lowest comparator, 1.08 V | at most 15 mV | 8.14 mV | 40 samples at tt |
 | DAC worst bit-weight error, 3 sigma (schematic) | at most 1 % | 0.51 % | 40 samples at tt |
 | Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot |
-| Integrator 1 settling, project row | at most 24 ns | 19.7 ns | ss_hot |
-| Integrator 2 settling, project row | at most 26 ns | 29.0 ns (missed) | ss_hot |
-| Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.75, 8.41 mV | 40 samples at tt |
+| Model: SNDR at -3 dBFS after calibration | at least 66 dB | 65.3 dB (missed) | ss_hot |
+| Model: SNDR loss against an ideal DAC | at most 1.5 dB | 4.3 dB (missed) | ss_hot |
+| Model: clocks to record and search | at most 1,048,576 | 1,034,100 | tt |
+| Engine: unknown outputs after reset | 0 | 0 | Icarus |
+| Integrator 1 settling, project row | at most 24 ns | 20.1 ns | ss_hot |
+| Integrator 2 settling, project row | at most 26 ns | 23.6 ns | ss_hot |
+| Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.05, 8.19 mV | 40 samples at tt |
 
 The whole-modulator rows (tone, overload, power, and the project rows
 code_delay and dac_margin) are not met in CI. The loop is 1,085 transistors,
@@ -87,7 +93,9 @@ IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
 
 `make test` is what CI runs. It netlists every xschem cell, runs the pytest
 cases of the measurement code, prints `signoff/pending` and runs
-`signoff run signoff/dorcal.toml`. `make typical` runs the modulator
+`signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
+`.ci/run` on a fresh clone took 65 minutes, of which the seven whole-modulator
+runs took 45 side by side, each stopped at the bench's limit. `make typical` runs the modulator
 bench at tt through benches/typical.toml, the same configuration with four
 times its time-outs, because one run takes about 2 hours.
 
