@@ -1114,6 +1114,27 @@ In the CI run of the sign-off at the end of this round (commit d4818e8, the
 seven long runs side by side) every run reached the bench's 45-minute limit,
 and none stopped with a too-small time step.
 
+One whole run of the bench was made with ``make typical`` at tt (commit
+d85e71b, before the OTA 2 change of 3.6), 34 reset clocks and 400 counted
+clocks, with the machine loaded by the CI run for most of its time. It took
+102 minutes (6,120 s of analysis, 13.9 s a clock), with 72,989 accepted and
+16,254 rejected time points and 428,080 Newton iterations. The figures it
+printed are given below, against the specification's limits.
+
+=========================  ==============  ==============
+Row                        Figure          Limit
+=========================  ==============  ==============
+tone_typ (tone error)      -0.019 dB       within 0.5 dB
+overload_typ               0 clocks        0
+power                      2.94 mW         at most 6 mW
+code_delay                 2.24 ns         at most 25 ns
+dac_margin                 2.79 ns         at least 0
+=========================  ==============  ==============
+
+The codes lay between 3 and 11 over the 400 clocks. ``model_agreement`` has
+no figure, because the bench does not run the model beside it yet, so
+``make typical`` ends with an error after printing the others.
+
 Three rounds of cuts (6.2, 6.3 and this one) have taken the loop from 13 s a
 clock on an idle core (6.2) to about 11 s (that figure less the 15 % of the
 side-by-side runs above, not measured on its own), and to about 17 s a clock

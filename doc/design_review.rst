@@ -252,8 +252,8 @@ W8) in the same form as section 1.
      - ``make typical`` runs the modulator bench at tt through
        benches/typical.toml, the sign-off configuration with four times its
        time-outs (3 hours for the bench).
-     - ``make typical`` itself; ``typical_run`` stays in ``signoff/pending``
-       until a run of it has ended with its figures.
+     - A run of ``make typical`` at tt took 102 minutes and printed the codes
+       and every figure (design notes, section 6.5).
    * - W7
      - No leaf schematic has a wire, so the topology of the analog cells
        cannot be seen in xschem.

@@ -79,7 +79,11 @@ and one clock still takes about 17 s of one core with the build machine
 loaded as in CI, so a 434-clock run needs about 2 hours against the bench's
 45-minute limit. Runs with the 34-clock reset and 60 counted clocks went
 through at ss_hot and ss_cold, and 20 at ff_cold, with the codes following
-the tone (design notes, sections 6.4 and 6.5). Those rows stand
+the tone (design notes, sections 6.4 and 6.5). One whole run at tt with
+`make typical`, outside CI and before the OTA 2 change of design note 3.6,
+took 102 minutes and met tone_typ (-0.019 dB), overload_typ (no clock at an
+end code) and power (2.94 mW), with code_delay 2.24 ns and dac_margin 2.79 ns
+(design notes, section 6.5). Those rows stand
 in `signoff/pending` with that reason, as do the parts not built yet.
 
 ## Use
@@ -97,7 +101,9 @@ cases of the measurement code, prints `signoff/pending` and runs
 `.ci/run` on a fresh clone took 65 minutes, of which the seven whole-modulator
 runs took 45 side by side, each stopped at the bench's limit. `make typical` runs the modulator
 bench at tt through benches/typical.toml, the same configuration with four
-times its time-outs, because one run takes about 2 hours.
+times its time-outs, because one run takes about 2 hours. It prints the codes
+and every figure of the bench, and then ends with an error, because the
+model_agreement row has no figure yet.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
