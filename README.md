@@ -66,7 +66,7 @@ schematic. None is from an extracted layout yet.
 | Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot |
 | Model: SNDR at -3 dBFS after calibration | at least 66 dB | 65.3 dB (missed) | ss_hot |
 | Model: SNDR loss against an ideal DAC | at most 1.5 dB | 4.3 dB (missed) | ss_hot |
-| Model: clocks to record and search | at most 1,048,576 | 1,034,100 | tt |
+| Model: clocks to record and search | at most 1,048,576 | 1,034,064 | tt |
 | Engine: unknown outputs after reset | 0 | 0 | Icarus |
 | Integrator 1 settling, project row | at most 24 ns | 20.1 ns | ss_hot |
 | Integrator 2 settling, project row | at most 26 ns | 23.6 ns | ss_hot |
