@@ -48,7 +48,7 @@ not yet built stands in ``signoff/pending`` until that part exists.
        calculation from the kit's cap_cmim area and perimeter values.
        OTA 2 gain and settling get their own rows.
      - ``int2_settling`` (project row, 26 ns) and ``ota_dc_gain``; the model
-       takes the measured g c once it is built.
+       bench takes g c as the circuit transfers it (design notes, section 8).
    * - R4
      - A paired estimate makes the fine steps of the calibration search
        coin flips.
