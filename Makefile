@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlists test typical clean logic calibration flow
+.PHONY: netlists test typical crossings clean logic calibration flow
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,24 @@ test: netlists
 
 typical: netlists
 	signoff sim benches/typical.toml modulator --corner tt --samples 0 --out build/typical
+
+# Each block bench once at every crossing, then the whole modulator at the
+# hottest fast one. A failed bench does not stop the others; make fails at
+# the end.
+CROSSINGS      := ff_hot_low ss_hot_bcs ff_cold_wcs
+BLOCK_BENCHES  := ota_loop settling quantizer dac bias
+
+crossings: netlists
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$corner/$$bench || status=1; \
+	    done; \
+	done; \
+	signoff sim benches/crossings.toml modulator --corner ff_hot_low --samples 0 \
+	    --out build/crossings/ff_hot_low/modulator || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Calibration logic
