@@ -41,13 +41,15 @@ IVERILOG := iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale
 
 logic: calibration flow
 
-build/logic/%.vvp: rtl/tb/%.sv $(RTL)
+build/logic/%.vvp: rtl/tb/%.sv rtl/tb/engine_harness.sv $(RTL)
 	@mkdir -p build/logic
-	@$(IVERILOG) -o $@ $(RTL) $<
+	@$(IVERILOG) -o $@ $(RTL) rtl/tb/engine_harness.sv $<
 
-calibration: build/logic/reset_tb.vvp build/logic/search_tb.vvp
+# The logic bench writes its code streams into build/logic/streams.
+calibration: build/logic/reset_tb.vvp build/logic/search_tb.vvp build/logic/logic_tb.vvp
 	@vvp -n build/logic/reset_tb.vvp | grep ' = '
 	@vvp -n build/logic/search_tb.vvp | grep ' = '
+	@python3 -m dorcal.logic_bench build/logic/logic_tb.vvp build/logic/streams
 
 flow:
 	@sh flow/run.sh

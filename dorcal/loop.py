@@ -86,7 +86,9 @@ class Stimulus:
     """Per-lane tone (amplitude in levels, frequency, phase), dither amplitude
     in levels, DAC bit weights and noise seed. sigma holds the per-clock
     standard deviation of the thermal noise at integrator 1 (input levels)
-    and at the input of integrator 2 (x1 levels)."""
+    and at the input of integrator 2 (x1 levels). dither_signs, when given,
+    holds the dither sign of every lane and clock (+1, -1 or 0) in place of
+    the seeded random one."""
     amplitude: np.ndarray
     frequency: np.ndarray
     phase:     np.ndarray
@@ -94,6 +96,7 @@ class Stimulus:
     weights:   np.ndarray
     seeds:     np.ndarray
     sigma:     tuple = (0.0, 0.0)
+    dither_signs: np.ndarray = None
 
     def __post_init__(self):
         lanes = len(self.seeds)
@@ -135,7 +138,11 @@ def run(loop, stimulus, clocks):
         u = stimulus.amplitude * np.sin(omega * n + stimulus.phase)
         u_half = stimulus.amplitude * np.sin(omega * (n + 0.5) + stimulus.phase)
         draws = np.stack([generator.standard_normal((count, 3)) for generator in generators], axis=1)
-        dither = stimulus.dither * np.where(draws[:, :, 2] > 0, 1.0, -1.0)
+        if stimulus.dither_signs is None:
+            sign = np.where(draws[:, :, 2] > 0, 1.0, -1.0)
+        else:
+            sign = stimulus.dither_signs[:, start:start + count].T
+        dither = stimulus.dither * sign
         drive1 = loop.b * u + sigma1 * draws[:, :, 0]
         drive3 = loop.b3 * u_half
         noise2 = sigma2 * draws[:, :, 1]

@@ -34,7 +34,7 @@ module calibration_control #(
     state_t               state;
     logic [8:0]           phase;
     logic                 sample_ready;
-    logic [SET_WIDTH-1:0] sets;
+    logic [SET_WIDTH-1:0] sets, last_set;
 
     // decimation phase
     // The filters load their sample on decimate, so it is read a clock later.
@@ -49,6 +49,7 @@ module calibration_control #(
     end
 
     assign decimate = (phase == 9'd511);
+    assign last_set = (state == SETTLE) ? SET_WIDTH'(SETTLE_SETS - 1) : SET_WIDTH'(RECORD_SETS - 1);
     assign accept   = (state == RECORD) && sample_ready;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -68,19 +69,13 @@ module calibration_control #(
             search_start <= 1'b0;
             freeze       <= 1'b0;
             case (state)
-                SETTLE: if (sample_ready) begin
-                    if (sets == SET_WIDTH'(SETTLE_SETS - 1)) begin
+                SETTLE, RECORD: if (sample_ready) begin
+                    if (sets == last_set) begin
                         sets  <= '0;
-                        state <= RECORD;
-                    end else begin
-                        sets <= sets + 1'b1;
-                    end
-                end
-
-                RECORD: if (sample_ready) begin
-                    if (sets == SET_WIDTH'(RECORD_SETS - 1)) begin
-                        sets  <= '0;
-                        state <= DRAIN;
+                        if (state == SETTLE)
+                            state <= RECORD;
+                        else
+                            state <= DRAIN;
                     end else begin
                         sets <= sets + 1'b1;
                     end

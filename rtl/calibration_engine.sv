@@ -27,7 +27,7 @@ module calibration_engine #(
 );
 
     localparam int SAMPLE_WIDTH = 20;
-    localparam int MOMENT_WIDTH = 48;
+    localparam int MOMENT_WIDTH = 46;
     localparam int WEIGHT_WIDTH = 15;
 
     logic [1:0]                             reset_sync;

@@ -5,11 +5,14 @@
 // R is symmetric and the search never needs R33, so nine entries are kept in
 // the order 00 01 02 03 11 12 13 22 23. One serial multiplier forms the nine
 // products of a sample set in 9 x 22 clocks, well inside the 512 clocks for
-// which the filters hold their samples. A product of two 20-bit samples is
-// below 2^36, so 48 bits hold the diagonal over records of up to 2^10 sets.
+// which the filters hold their samples. A sample is below 2^18 in magnitude,
+// so a product is below 2^36 and a record of 512 sets stays below 2^45, which
+// 46 bits hold.
+// The entries rotate through one adder, entry 0 first, and are back in
+// place once the ninth product is added.
 module moment_accumulator #(
     parameter int SAMPLE_WIDTH = 20,
-    parameter int MOMENT_WIDTH = 48
+    parameter int MOMENT_WIDTH = 46
 ) (
     input  logic                                 clk,
     input  logic                                 rst_n,
@@ -82,8 +85,8 @@ module moment_accumulator #(
             end else if (active && waiting) begin
                 waiting <= 1'b0;
             end else if (active && !multiplying) begin
-                moment[entry] <= moment[entry]
-                                 + {{(MOMENT_WIDTH-PRODUCT_WIDTH){product[PRODUCT_WIDTH-1]}}, product};
+                moment <= {moment[0] + {{(MOMENT_WIDTH-PRODUCT_WIDTH){product[PRODUCT_WIDTH-1]}}, product},
+                           moment[8:1]};
                 if (entry == 4'd8) begin
                     active <= 1'b0;
                 end else begin

@@ -2,18 +2,18 @@
 // weight_search.sv    Coordinate search with step halving on w'Rw
 // ------------------------------------------------------------------------------
 
-// The search keeps the gradient g = R w of the three lower weights. A move of
-// weight k by s (s = +-2^p in 1/2048 LSB) changes w'Rw by s (2 g_k + s R_kk),
-// so a step is taken while 2 g_k + s R_kk has the sign opposite to s, and g is
-// then updated by s times column k of R. Steps are powers of two, so the whole
-// search needs only shifts and adds. The step runs from 2^8 (1/8 LSB) down to
-// 2^0 (1/2048 LSB), and every step repeats its sweeps until none of them moves
-// a weight.
+// The search keeps G = 2 R w over the three lower weights. A move of weight k
+// by s (s = +-2^p in 1/2048 LSB) changes w'Rw by s (G_k + s R_kk), so a step
+// is taken while G_k + s R_kk has the sign opposite to s, and G is then
+// updated by 2 s times column k of R. Steps are powers of two, so the test and
+// the updates share one shifter and one adder. The step runs from 2^8
+// (1/8 LSB) down to 2^0 (1/2048 LSB), and every step repeats its sweeps until
+// none of them moves a weight.
 //
-// With R below 2^47 and weights below 2^15 the gradient is below 2^64, so 66
-// bits hold it and 68 bits hold the test.
+// With R below 2^45 and weights below 2^15, G is below 2^63, and G + s R_kk
+// is below 2^64, so 65 bits hold both.
 module weight_search #(
-    parameter int MOMENT_WIDTH = 48,
+    parameter int MOMENT_WIDTH = 46,
     parameter int WEIGHT_WIDTH = 15,
     parameter int FRACTION     = 11,
     parameter int SWEEP_LIMIT  = 63
@@ -30,8 +30,7 @@ module weight_search #(
     output logic                                done
 );
 
-    localparam int GRADIENT_WIDTH = MOMENT_WIDTH + WEIGHT_WIDTH + 3;
-    localparam int TEST_WIDTH     = GRADIENT_WIDTH + 2;
+    localparam int GRADIENT_WIDTH = MOMENT_WIDTH + WEIGHT_WIDTH + 4;
     localparam int TOP_SHIFT      = FRACTION - 3;
 
     typedef enum logic [2:0] {IDLE, GRADIENT, TEST, UPDATE, DONE} state_t;
@@ -55,33 +54,32 @@ module weight_search #(
 
     state_t                              state;
     logic signed [2:0][GRADIENT_WIDTH-1:0] gradient;
-    logic [1:0]                          row, column, coordinate;
+    logic [1:0]                          row, column, coordinate, read_row, read_column;
     logic [3:0]                          power, shift;
     logic                                negative, moved;
     logic [5:0]                          sweeps;
-    logic signed [MOMENT_WIDTH-1:0]      column_entry, diagonal_entry;
+    logic signed [MOMENT_WIDTH-1:0]      column_entry;
     logic signed [GRADIENT_WIDTH-1:0]    addend, gradient_sum;
-    logic signed [TEST_WIDTH-1:0]        twice_gradient, test;
     logic [WEIGHT_WIDTH:0]               candidate;
     logic                                in_range, improves;
 
-    // gradient adder, shared by the first gradient and the updates
-    assign column_entry = $signed(moment[moment_index(row, column)]);
-    assign shift        = (state == GRADIENT) ? 4'(FRACTION) + 4'(column) : power;
+    // gradient adder, shared by the first gradient, the tests and the updates
+    assign read_row     = (state == TEST) ? coordinate : row;
+    assign read_column  = (state == TEST) ? coordinate : column;
+    assign column_entry = $signed(moment[moment_index(read_row, read_column)]);
+    assign shift        = (state == GRADIENT) ? 4'(FRACTION + 1) + 4'(column)
+                        : (state == UPDATE)   ? power + 4'd1
+                                              : power;
     assign addend       = $signed(GRADIENT_WIDTH'(column_entry)) <<< shift;
-    assign gradient_sum = negative && state == UPDATE ? $signed(gradient[row]) - addend
-                                                      : $signed(gradient[row]) + addend;
+    assign gradient_sum = negative && state != GRADIENT ? $signed(gradient[read_row]) - addend
+                                                        : $signed(gradient[read_row]) + addend;
 
     // step test
-    assign diagonal_entry = $signed(moment[moment_index(coordinate, coordinate)]);
-    assign twice_gradient = $signed(TEST_WIDTH'($signed(gradient[coordinate]))) <<< 1;
-    assign test = (negative ? -twice_gradient : twice_gradient)
-                + ($signed(TEST_WIDTH'(diagonal_entry)) <<< power);
-
     assign candidate = negative ? {1'b0, weight[coordinate]} - (WEIGHT_WIDTH+1)'(1 << power)
                                 : {1'b0, weight[coordinate]} + (WEIGHT_WIDTH+1)'(1 << power);
     assign in_range  = !candidate[WEIGHT_WIDTH];
-    assign improves  = test[TEST_WIDTH-1] && in_range;
+    assign improves  = in_range && (negative ? !gradient_sum[GRADIENT_WIDTH-1] && gradient_sum != '0
+                                             : gradient_sum[GRADIENT_WIDTH-1]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -109,7 +107,7 @@ module weight_search #(
                     state    <= GRADIENT;
                 end
 
-                // The weights start at 2^(11+k), so g_j is a sum of shifted R entries.
+                // The weights start at 2^(11+k), so G_j is a sum of shifted R entries.
                 GRADIENT: begin
                     gradient[row] <= gradient_sum;
                     if (column != 2'd3) begin

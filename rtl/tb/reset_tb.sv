@@ -14,36 +14,28 @@ module reset_tb;
     logic        clk = 1'b0;
     logic        rstn;
     logic [3:0]  code = 4'bxxxx;
-    logic        dsign, damp0, damp1, damp2, done, conditioned;
-    logic [14:0] weight0, weight1, weight2, weight3;
+    logic        dsign, done, conditioned;
+    logic [2:0]  amplitude;
+    logic [3:0][14:0] weight;
     logic [OUTPUT_BITS-1:0] outputs, unknown;
     int          clocks, checks, seed;
     logic        calibrated;
 
-    calibration_engine #(
+    engine_harness #(
         .SETTLE_SETS (2),
         .RECORD_SETS (16)
     ) dut (
-        .CLK         (clk),
-        .RSTN        (rstn),
-        .D0          (code[0]),
-        .D1          (code[1]),
-        .D2          (code[2]),
-        .D3          (code[3]),
-        .DSIGN       (dsign),
-        .DAMP0       (damp0),
-        .DAMP1       (damp1),
-        .DAMP2       (damp2),
-        .WEIGHT0     (weight0),
-        .WEIGHT1     (weight1),
-        .WEIGHT2     (weight2),
-        .WEIGHT3     (weight3),
-        .DONE        (done),
-        .CONDITIONED (conditioned)
+        .clk         (clk),
+        .rstn        (rstn),
+        .code        (code),
+        .sign        (dsign),
+        .amplitude   (amplitude),
+        .weight      (weight),
+        .done        (done),
+        .conditioned (conditioned)
     );
 
-    assign outputs = {dsign, damp2, damp1, damp0, done, conditioned,
-                      weight3, weight2, weight1, weight0};
+    assign outputs = {dsign, amplitude, done, conditioned, weight};
 
     always #(HALF_PERIOD) clk = ~clk;
 

@@ -27,31 +27,24 @@ module search_tb;
     logic        clk = 1'b0;
     logic        rstn;
     logic [3:0]  code = 4'd8;
-    logic        dsign, damp0, damp1, damp2, done, conditioned;
-    logic [14:0] weight0, weight1, weight2, weight3;
+    logic        dsign, done, conditioned;
+    logic [2:0]  amplitude;
+    logic [3:0][14:0] weight;
 
     real   true_weight [4];
     real   error1, error2, error3, shaped, drive, level, analog, error_now;
     real   expected, deviation, worst;
     int    clocks, overloads, quantized;
 
-    calibration_engine dut (
-        .CLK         (clk),
-        .RSTN        (rstn),
-        .D0          (code[0]),
-        .D1          (code[1]),
-        .D2          (code[2]),
-        .D3          (code[3]),
-        .DSIGN       (dsign),
-        .DAMP0       (damp0),
-        .DAMP1       (damp1),
-        .DAMP2       (damp2),
-        .WEIGHT0     (weight0),
-        .WEIGHT1     (weight1),
-        .WEIGHT2     (weight2),
-        .WEIGHT3     (weight3),
-        .DONE        (done),
-        .CONDITIONED (conditioned)
+    engine_harness dut (
+        .clk         (clk),
+        .rstn        (rstn),
+        .code        (code),
+        .sign        (dsign),
+        .amplitude   (amplitude),
+        .weight      (weight),
+        .done        (done),
+        .conditioned (conditioned)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -61,7 +54,7 @@ module search_tb;
         if (rstn === 1'b1) begin
             drive  = 7.5 + AMPLITUDE * $sin(2.0 * PI * TONE_HZ * clocks / CLOCK_HZ);
             level  = drive + 0.5 * shaped - error1 + error2 - error3;
-            quantized = $rtoi($floor(level + (dsign ? 1.0 : -1.0) * (damp0 + 2 * damp1 + 4 * damp2) + 0.5));
+            quantized = $rtoi($floor(level + (dsign ? 1.0 : -1.0) * amplitude + 0.5));
             if (quantized < 0 || quantized > 15) overloads++;
             quantized = quantized < 0 ? 0 : quantized > 15 ? 15 : quantized;
             analog = 0.0;
@@ -99,19 +92,19 @@ module search_tb;
 
         worst = 0.0;
         for (int b = 0; b < 3; b++) begin
-            deviation = weight_error(b, b == 0 ? weight0 : b == 1 ? weight1 : weight2);
+            deviation = weight_error(b, weight[b]);
             if (deviation < 0.0) deviation = -deviation;
             if (deviation > worst) worst = deviation;
         end
 
         $display("search_done = %0d", done === 1'b1);
         $display("search_clocks = %0d", clocks);
-        $display("search_dither_levels = %0d", 1 << dut.control.level);
+        $display("search_dither_levels = %0d", 1 << dut.engine.control.level);
         $display("search_conditioned = %0d", conditioned === 1'b1);
         $display("search_overloads = %0d", overloads);
-        $display("search_weight0_error_lsb = %.5f", weight_error(0, weight0));
-        $display("search_weight1_error_lsb = %.5f", weight_error(1, weight1));
-        $display("search_weight2_error_lsb = %.5f", weight_error(2, weight2));
+        $display("search_weight0_error_lsb = %.5f", weight_error(0, weight[0]));
+        $display("search_weight1_error_lsb = %.5f", weight_error(1, weight[1]));
+        $display("search_weight2_error_lsb = %.5f", weight_error(2, weight[2]));
         $display("search_worst_error_lsb = %.5f", worst);
         $finish;
     end
