@@ -1170,10 +1170,12 @@ Module                  Function
 ======================= ==========================================================
 calibration_engine      Top level, reset synchronizer, code capture
 band_filter             Third-order CIC by 512 and a DC-removing difference, per bit
-moment_accumulator      Nine entries of R through one serial multiplier
+moment_accumulator      Nine entries of R, rotated through one adder and one
+                        serial multiplier
 serial_multiplier       Signed shift-add multiplier, one bit a clock
 condition_check         Test tr(A) tr(A^-1) < 20 on the lower block A of R
-weight_search           Coordinate search with step halving, shifts and adds only
+weight_search           Coordinate search with step halving, one shifter and one
+                        adder for the gradient, the step tests and the updates
 weight_registers        Weights, reset to 1, 2, 4 and 8 LSB, frozen when done
 dither_generator        23-bit LFSR for DSIGN, one-hot DAMP0 to DAMP2
 calibration_control     Decimation strobe, settle, record, test and search sequence
@@ -1186,6 +1188,11 @@ condition number is 10 or more, so passing it proves a condition number below
 test can ask for more dither than an exact one would, never less. It is
 computed as tr(A) c1(A) < 20 det(A) from the block scaled to 16-bit entries.
 
+The search holds G = 2 R w rather than R w. The change of w'Rw for a step s
+of weight k is then s (G_k + s R_kk), so the step test is the same shifted add
+as the gradient update and uses the same adder, and only its sign and zero
+flag are read.
+
 7.2 Word lengths
 ----------------
 
@@ -1197,12 +1204,19 @@ within the 2^20 that the specification allows.
 Word                 Bits    Reason
 ==================== ======= ================================================
 CIC state            28      Gain 512^3 = 2^27, output 0 to 2^27 inclusive
-Filtered sample      20      9 LSBs dropped ahead of the difference
-Entry of R           48      Products below 2^36, records up to 2^10 sets
+Filtered sample      20      9 LSBs dropped ahead of the difference, magnitude
+                             below 2^18
+Entry of R           46      Products below 2^36, 512 sets a record
 Weight               15      11 fraction bits (1/2048 LSB), range 0 to 16 LSB
-Gradient R w         66      Below 2^64 for any weight
+Gradient 2 R w       65      Below 2^63, with the step test below 2^64
 Scaled entry of A    16      Largest diagonal entry below 2^15
 ==================== ======= ================================================
+
+The sample is below 2^18 in magnitude because the windows of two successive
+CIC outputs overlap by two thirds, so they cannot be 0 and 2^27 in turn. The
+entries of R were 48 bits wide, for records of up to 2^10 sets. They are 46
+bits now, which holds only the 512-set record, and a longer record needs them
+widened again.
 
 7.3 Reset test and search test
 ------------------------------
@@ -1234,11 +1248,95 @@ search_weight1_error_lsb       0.00085
 search_weight2_error_lsb       0.00041
 ============================== ==========
 
-The record was well conditioned with one level of dither. Cases with no input,
--20 dBFS and an exact 4 MHz carrier are not run on the RTL yet, and the
-self-checking bench against the Python engine does not exist yet.
+The record was well conditioned with one level of dither. The three
+testbenches instantiate the engine through one harness (rtl/tb), which groups
+the dither amplitude, the weights and the code into vectors.
 
-7.4 Flow
+7.4 Logic bench
+---------------
+
+The logic bench (``python3 -m dorcal.logic_bench``, the last step of ``make
+calibration``) runs the engine on code streams of the Python loop model and
+prints ``failures``, the number of cases missed. Its reference is
+dorcal/engine.py, a bit-exact model of the RTL's arithmetic and sequence: the
+band filters clock by clock, the nine moments over the record's sets, the
+conditioning test with the RTL's word lengths and the search step by step.
+
+The engine's dither acts on the loop, so the loop is closed as follows. For
+every case the loop model (dorcal/loop.py, ideal coefficients, no thermal
+noise) is run three times over 3 records and 2^16 clocks, with 1, 2 and 4
+levels of dither whose sign is the engine's own LFSR sequence on every
+falling edge. Each line of the stream file holds the DSIGN and the three codes
+of one clock, and the testbench applies the code of the level that DAMP0 to
+DAMP2 select on that clock. The level changes only between records, and the 8
+settling sets cover the filters' memory, so every set of a record comes from
+the loop run at its own level. The reference takes the same sets from the same
+run, and it does so on its own, without reading anything back from the RTL.
+
+A case is missed when any of the checks below fails.
+
+============================== ============================================= ==========
+Check                          Compared with                                 Tolerance
+============================== ============================================= ==========
+DSIGN on every clock           Sign that the stream was written for          exact
+DAMP0 to DAMP2 on every clock  One of 0, 1, 2 and 4 levels                   exact
+Four weight words at DONE      Bit-exact reference                           0 words
+Dither of the last record      Bit-exact reference                           exact
+CONDITIONED                    Bit-exact reference                           exact
+DONE within the stream         Stream of 3 records and 2^16 clocks           none
+SNDR of the RTL's weights      SNDR of the floating-point engine's weights   0.5 dB
+============================== ============================================= ==========
+
+The SNDR is read on a -3 dBFS tone at 4.0237 MHz through the case's DAC
+without dither, 2^16 points after 4,096 clocks. The floating-point engine
+(dorcal/calibration.py) searches the same record through its own fourth-order
+lowpass, so its weights differ from the RTL's by a few words, the estimation
+noise of one record. That moves the SNDR by a few hundredths of a dB, and 0.5 dB
+is well above it. The weights themselves need no tolerance, because the
+reference is bit-exact.
+
+A stream file that is missing or garbled, a testbench that does not compile
+or stops with an error, and a report line that is not found all stop the bench
+with an error, so no figure is printed. A stream that ends before DONE is a
+miss of its case. The pytest cases in tests/test_engine.py check these paths
+on the hand-written files tests/cases/streams_garbled.txt and
+tests/cases/streams_short.txt.
+
+The cases and their results are given below, from ``signoff sim
+signoff/dorcal.toml calibration --out build/s_cal`` at the commit that adds
+this section (SNDR in dB).
+
+============== ========= ========= ================== ======== ======== ====== ====== ======
+Case           Tone      Frequency True weights       Dither   Clocks   RTL    Python True
+               dBFS      MHz       (LSB)              levels   to DONE  SNDR   SNDR   SNDR
+============== ========= ========= ================== ======== ======== ====== ====== ======
+tone_6dbfs     -6        4.0137    1.004 1.993 4.010  1        267,307  72.68  72.71  72.71
+                                   8.080
+tone_3dbfs     -3        4.0310    0.995 2.012 3.985  1        267,271  73.16  73.16  73.17
+                                   7.950
+near_carrier   -6        4.0015    1.006 1.990 4.014  1        267,281  73.68  73.69  73.69
+                                   8.040
+exact_carrier  -6        4.0000    1.004 1.993 4.010  1        267,289  72.72  72.71  72.71
+                                   8.080
+tone_20dbfs    -20       3.9720    1.003 2.006 3.980  4        800,775  73.51  73.53  73.54
+                                   7.970
+no_input       none                0.994 2.008 3.990  4        800,803  72.83  72.85  72.86
+                                   8.060
+============== ========= ========= ================== ======== ======== ====== ====== ======
+
+Every case matched the reference word for word, with DSIGN right on every
+clock and CONDITIONED high, so failures is 0 and the logic_bench row is met.
+The RTL's SNDR is within 0.03 dB of the floating-point engine's in every case.
+The no-input and -20 dBFS cases failed the test at 1 and 2 levels and passed
+at 4, and the exact carrier passed at 1 level. The bench, with the reset and
+search testbenches, took 4.7 minutes on one core.
+
+The planted fault tests/faults/moment_wrong_bit.patch accumulates entry R12
+from bits 1 and 3. Run on the first case alone, it gave the weights 2212, 0
+and 6481 against 2038, 4048 and 8135, and 44.97 dB against 72.71 dB, so the
+case was missed and failures was 1.
+
+7.5 Flow
 --------
 
 ``make flow`` (bench ``flow``) copies rtl/ and flow/ into build/flow and runs
@@ -1253,14 +1351,68 @@ A last OpenROAD session reads the routed database and its extracted SPEF at
 both corners and prints the worst setup and hold slack, and the violations as
 the detailed router's DRC markers plus check_antennas.
 
-Synthesis maps the engine to 20,817 cells (264,000 um2), 2,091 of them
-registers. The only run of the flow on the engine was stopped in global
-placement, 3.5 minutes after it started, so its figures and run time are not
-recorded, and the logic_route, logic_setup_slack and logic_hold_slack rows are
-not shown met. A run of the stock gcd example on this machine spent 2 minutes
-in global routing and more than 3 in detailed routing with the platform's own
-tracks, so the engine may not fit the 15 minutes that the plan gives the logic
-benches.
+The area of each module is given below, from Yosys synthesis of the module
+alone with the kit's typical Liberty, before and after the changes of this
+section.
+
+======================= ======== ========= ======== ========= ==========
+Module                  Cells    Area um2  Cells    Area um2  Registers
+                        before   before    after    after     after
+======================= ======== ========= ======== ========= ==========
+band_filter (each of 4) 1,165    20,617    1,165    20,617    206
+condition_check         3,563    51,888    3,449    49,818    388
+moment_accumulator      2,505    43,311    2,043    36,620    466
+weight_search           3,208    43,065    2,354    33,534    227
+weight_registers        389      5,339     389      5,339     46
+calibration_control     118      2,448     118      2,453     33
+dither_generator        52       1,493     52       1,493     27
+Whole engine            14,737   229,591   13,078   211,130   2,017
+======================= ======== ========= ======== ========= ==========
+
+The four band filters take 39 % of the area and the registers 47 %. The
+changes below keep every result of the engine bit for bit, as the logic bench
+shows.
+
+* The search's step test uses the gradient adder and its shifter (section
+  7.1), so the 68-bit test adder, its shifter and the second 9-way read of R
+  are gone.
+* The accumulator rotates the nine entries through its adder, so they need no
+  write decoder and no read multiplexer.
+* The entries of R are 46 bits, for the 512-set record (section 7.2).
+* Both serial multipliers use their a operand as held by the caller, which
+  keeps it steady for the whole product, and no longer latch it.
+* The settle and record states of the control share one set counter.
+
+The stock flow's synthesis maps the engine to 17,968 cells (234,937 um2,
+2,017 registers), against 20,817 cells (263,552 um2, 2,091 registers) before.
+That is not enough. ``signoff sim signoff/dorcal.toml flow --out
+build/s_flow``, run on the engine before the multipliers were changed (18,269
+cells) with the machine loaded by other runs, was stopped by its 20-minute
+limit in detailed routing. Its steps took the times below (two threads).
+
+======================================== ==========
+Step                                     Time
+======================================== ==========
+Synthesis                                0.5 min
+Floorplan and power grid                 0.3 min
+Placement, global and detailed           2.8 min
+Clock tree and repair                    0.8 min
+Global route, of which pin access 5.1    5.9 min
+Detailed route, pin access again         5.1 min
+Detailed route, first iteration          20 % in 3 min
+======================================== ==========
+
+Pin access runs twice and alone takes 10 minutes (20 minutes of processor
+time), about 30 ms of processor time per instance, and the first routing
+iteration would take about 15 minutes more. Even with no routing at all the
+flow would need 15 minutes, so the engine would have to be several times
+smaller, or pin access much faster on this kit, for it to finish in 10 to 12
+minutes. The remaining area is mostly the band filters (824 registers and
+twelve 28-bit adders at the clock rate) and the 414 registers of R, which the
+method needs. The condition test and the search take 5,803 cells, and made
+bit-serial, with one adder and one multiplier shared with the accumulator,
+they would shrink to a fraction of that. That is the next step. The
+logic_route, logic_setup_slack and logic_hold_slack rows are not met.
 
 8 Loop model and calibration
 ============================

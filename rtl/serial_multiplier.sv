@@ -17,32 +17,30 @@ module serial_multiplier #(
 
     localparam int COUNT_WIDTH = $clog2(B_WIDTH + 1);
 
-    logic signed [A_WIDTH-1:0] multiplicand;
-    logic signed [A_WIDTH:0]   high, partial;
-    logic [B_WIDTH-1:0]        low;
-    logic [COUNT_WIDTH-1:0]    remaining;
+    logic signed [A_WIDTH:0] high, partial;
+    logic [B_WIDTH-1:0]      low;
+    logic [COUNT_WIDTH-1:0]  remaining;
 
     // The last bit of b carries negative weight in two's complement.
+    // a is not latched. Every user holds it steady until busy falls.
     always @(*) begin
         if (!low[0])
             partial = high;
         else if (remaining == COUNT_WIDTH'(1))
-            partial = high - multiplicand;
+            partial = high - a;
         else
-            partial = high + multiplicand;
+            partial = high + a;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            multiplicand <= '0;
-            high         <= '0;
-            low          <= '0;
-            remaining    <= '0;
+            high      <= '0;
+            low       <= '0;
+            remaining <= '0;
         end else if (start) begin
-            multiplicand <= a;
-            high         <= '0;
-            low          <= b;
-            remaining    <= COUNT_WIDTH'(B_WIDTH);
+            high      <= '0;
+            low       <= b;
+            remaining <= COUNT_WIDTH'(B_WIDTH);
         end else if (remaining != '0) begin
             {high, low} <= {partial[A_WIDTH], partial, low[B_WIDTH-1:1]};
             remaining   <= remaining - COUNT_WIDTH'(1);

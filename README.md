@@ -23,8 +23,9 @@ start-up), three two-stage Miller OTAs with switched-capacitor common-mode
 feedback, the integrators' capacitor branches, the 8-4-2-1 cap_cmim DAC, 15
 StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. A first cut of the
-calibration engine (SystemVerilog, rtl/) passes its reset test, and its flow
-does not finish yet. The loop model and its Python calibration engine are a first cut (design
+calibration engine (SystemVerilog, rtl/) passes its reset test and its logic
+bench, which checks it word for word against a bit-exact model on streams of
+the loop model, and its flow does not finish yet. The loop model and its Python calibration engine are a first cut (design
 notes, section 8). The DAC layout is not built yet (see
 `signoff/pending`).
 
