@@ -1407,7 +1407,10 @@ time), about 30 ms of processor time per instance, and the first routing
 iteration would take about 15 minutes more. Even with no routing at all the
 flow would need 15 minutes, so the engine would have to be several times
 smaller, or pin access much faster on this kit, for it to finish in 10 to 12
-minutes. The remaining area is mostly the band filters (824 registers and
+minutes. The tracks on the cells' grid are not the cause. Pin access on the
+same placed database with the platform's own tracks found 1,377 unique
+instance patterns, against 72, and had not finished after 8 minutes, so the
+project's tracks are kept. The remaining area is mostly the band filters (824 registers and
 twelve 28-bit adders at the clock rate) and the 414 registers of R, which the
 method needs. The condition test and the search take 5,803 cells, and made
 bit-serial, with one adder and one multiplier shared with the accumulator,
