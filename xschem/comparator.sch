@@ -8,250 +8,326 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -750 -400 0 0 {name=p_vdd lab=VDD}
-C {iopin.sym} -750 -380 0 0 {name=p_vss lab=VSS}
-C {ipin.sym} -900 -360 0 0 {name=p_inp lab=INP}
-C {ipin.sym} -900 -340 0 0 {name=p_inn lab=INN}
-C {ipin.sym} -900 -320 0 0 {name=p_refp lab=REFP}
-C {ipin.sym} -900 -300 0 0 {name=p_refn lab=REFN}
-C {ipin.sym} -900 -280 0 0 {name=p_clkb lab=CLKB}
-C {ipin.sym} -900 -260 0 0 {name=p_clkr lab=CLKR}
-C {opin.sym} -750 -240 0 0 {name=p_q lab=Q}
-C {opin.sym} -750 -220 0 0 {name=p_qb lab=QB}
-T {StrongARM core, INP with REFP on one tail, INN with REFN on the other} -200 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MT1
+T {StrongARM core, INP with REFP on one tail, INN with REFN on the other} -600 -100 0 0 0.4 0.4 {}
+T {Dummy channels, emptied as CLKB falls, offset the kick of the tails} -600 -340 0 0 0.3 0.3 {}
+T {SR latch on OX and OY} 860 40 0 0 0.4 0.4 {}
+C {iopin.sym} -380 -20 0 0 {name=p_vdd lab=VDD}
+C {iopin.sym} -680 680 0 0 {name=p_vss lab=VSS}
+C {ipin.sym} -510 200 0 0 {name=p_inp lab=INP}
+C {ipin.sym} 510 200 2 0 {name=p_inn lab=INN}
+C {ipin.sym} -210 200 0 0 {name=p_refp lab=REFP}
+C {ipin.sym} 210 200 2 0 {name=p_refn lab=REFN}
+C {ipin.sym} -900 -60 0 0 {name=p_clkb lab=CLKB}
+C {ipin.sym} -900 -30 0 0 {name=p_clkr lab=CLKR}
+C {opin.sym} 1280 420 0 0 {name=p_q lab=Q}
+C {opin.sym} 1280 220 0 0 {name=p_qb lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 60 0 0 {name=MT1
 l=0.13u
 w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {narrow, limits the pair current and raises gm/I before the latch} 60 -745 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MT2
+T {narrow, limits the pair current and raises gm/I before the latch} -270 98 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 60 0 1 {name=MT2
 l=0.13u
 w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 820 -670 0 1 {name=l5 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 780 -700 0 0 {name=l6 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 820 -730 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -700 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {own tail keeps the pair near 0.475 V on} 860 -745 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -500 0 0 {name=M1
+T {own tail keeps the pair near 0.475 V on} 290 98 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -450 200 0 0 {name=M1
 l=1u
 w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} -180 -470 0 1 {name=l9 sig_type=std_logic lab=DX}
-C {lab_pin.sym} -220 -500 0 0 {name=l10 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -180 -530 0 1 {name=l11 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -180 -500 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {3 um2 of gate for offset} -140 -545 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M3
+T {3 um2 of gate for offset} -420 238 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 200 0 0 {name=M3
 l=1u
 w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 220 -470 0 1 {name=l13 sig_type=std_logic lab=DY}
-C {lab_pin.sym} 180 -500 0 0 {name=l14 sig_type=std_logic lab=REFP}
-C {lab_pin.sym} 220 -530 0 1 {name=l15 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 220 -500 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {equal to M1} 260 -545 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M2
+T {equal to M1} -120 238 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 200 0 1 {name=M2
 l=1u
 w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 620 -470 0 1 {name=l17 sig_type=std_logic lab=DY}
-C {lab_pin.sym} 580 -500 0 0 {name=l18 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 620 -530 0 1 {name=l19 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 620 -500 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {equal to M1} 660 -545 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=M4
+T {equal to M1} 440 238 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 1 {name=M4
 l=1u
 w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1020 -470 0 1 {name=l21 sig_type=std_logic lab=DX}
-C {lab_pin.sym} 980 -500 0 0 {name=l22 sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 1020 -530 0 1 {name=l23 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1020 -500 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {equal to M1} 1060 -545 0 0 0.2 0.2 {layer=4}
-T {Dummy channels, emptied as CLKB falls, offset the kick of the tails} -200 -1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -950 0 0 {name=MD1
+T {equal to M1} 140 238 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -450 -200 0 0 {name=MD1
 l=1u
 w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} -180 -920 0 1 {name=l25 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} -220 -950 0 0 {name=l26 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -180 -980 0 1 {name=l27 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} -180 -950 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {half of M1, trimmed for zero kick offset} -140 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -950 0 0 {name=MD2
+T {half of M1, trimmed for zero kick offset} -510 -140 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MD2
 l=1u
 w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 220 -920 0 1 {name=l29 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 180 -950 0 0 {name=l30 sig_type=std_logic lab=REFP}
-C {lab_pin.sym} 220 -980 0 1 {name=l31 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 220 -950 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {half of M1, trimmed for zero kick offset} 260 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -950 0 0 {name=MD3
+T {half of M1, trimmed for zero kick offset} -210 -140 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -200 0 0 {name=MD3
 l=1u
 w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 620 -920 0 1 {name=l33 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 580 -950 0 0 {name=l34 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 620 -980 0 1 {name=l35 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 620 -950 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {half of M1, trimmed for zero kick offset} 660 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -950 0 0 {name=MD4
+T {half of M1, trimmed for zero kick offset} 390 -140 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=MD4
 l=1u
 w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1020 -920 0 1 {name=l37 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 980 -950 0 0 {name=l38 sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 1020 -980 0 1 {name=l39 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 1020 -950 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {half of M1, trimmed for zero kick offset} 1060 -995 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M5
+T {half of M1, trimmed for zero kick offset} 90 -140 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 420 0 0 {name=M5
 l=0.2u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 -220 0 1 {name=l41 sig_type=std_logic lab=OX}
-C {lab_pin.sym} -20 -250 0 0 {name=l42 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 20 -280 0 1 {name=l43 sig_type=std_logic lab=DX}
-C {lab_pin.sym} 20 -250 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {small, so DX and DY integrate first} 60 -295 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=M6
+T {small, so DX and DY integrate first} -190 458 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 420 0 1 {name=M6
 l=0.2u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 820 -220 0 1 {name=l45 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 780 -250 0 0 {name=l46 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 820 -280 0 1 {name=l47 sig_type=std_logic lab=DY}
-C {lab_pin.sym} 820 -250 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {equal to M5} 860 -295 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M7
+T {equal to M5} 210 458 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 560 0 0 {name=M7
 l=0.2u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 -80 0 1 {name=l49 sig_type=std_logic lab=OX}
-C {lab_pin.sym} -20 -50 0 0 {name=l50 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 20 -20 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -50 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {regeneration, light load} 60 -95 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=M8
+T {regeneration, light load} -190 598 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 560 0 1 {name=M8
 l=0.2u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820 -80 0 1 {name=l53 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 780 -50 0 0 {name=l54 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 820 -20 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -50 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {equal to M7} 860 -95 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MR1
+T {equal to M7} 210 598 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 560 0 0 {name=MR1
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -180 170 0 1 {name=l57 sig_type=std_logic lab=DX}
-C {lab_pin.sym} -220 200 0 0 {name=l58 sig_type=std_logic lab=CLKR}
-C {lab_pin.sym} -180 230 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -180 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {held by CLKR until the tail nodes settle} -140 155 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR2
+T {held by CLKR until the tail nodes settle} -570 598 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 560 0 0 {name=MR2
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l61 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 180 200 0 0 {name=l62 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 220 230 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 200 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {minimum switch} 260 155 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MR3
+T {minimum switch} -370 598 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 1 {name=MR3
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l65 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 580 200 0 0 {name=l66 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 620 230 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {minimum switch} 660 155 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MR4
+T {minimum switch} 390 598 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 1 {name=MR4
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l69 sig_type=std_logic lab=DY}
-C {lab_pin.sym} 980 200 0 0 {name=l70 sig_type=std_logic lab=CLKR}
-C {lab_pin.sym} 1020 230 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {as MR1} 1060 155 0 0 0.2 0.2 {layer=4}
-T {SR latch on OX and OY} 1500 -330 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 -100 0 0 {name=X6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1860 -100 0 0 {name=l83 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 1940 -100 0 1 {name=l85 sig_type=std_logic lab=YB}
-T {buffers OY from the latch, whose state would load it} 1840 -160 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 100 0 0 {name=X7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1860 100 0 0 {name=l86 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 1940 100 0 1 {name=l88 sig_type=std_logic lab=XB}
-T {as X6} 1840 40 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 -100 0 0 {name=X8 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2140 -120 0 0 {name=l91 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 2140 -80 0 0 {name=l92 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2260 -100 0 1 {name=l93 sig_type=std_logic lab=Q}
-T {holds Q until the next decision} 2160 -160 0 0 0.2 0.2 {layer=4}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 100 0 0 {name=X9 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2140 80 0 0 {name=l94 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 2140 120 0 0 {name=l95 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2260 100 0 1 {name=l96 sig_type=std_logic lab=QB}
-T {as X8} 2160 40 0 0 0.2 0.2 {layer=4}
+T {as MR1} 590 598 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 400 0 0 {name=X6 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {buffers OY from the latch, whose state would load it} 860 470 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 200 0 0 {name=X7 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {as X6} 860 130 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1100 420 0 0 {name=X8 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {holds Q until the next decision} 1060 490 0 0 0.2 0.2 {layer=4}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1100 220 0 0 {name=X9 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {as X8} 1060 150 0 0 0.2 0.2 {layer=4}
+N -280 -20 -280 30 {lab=VDD}
+N -280 30 -280 60 {lab=VDD}
+N -340 60 -320 60 {lab=CLKB}
+N 280 -20 280 30 {lab=VDD}
+N 280 30 280 60 {lab=VDD}
+N 320 60 340 60 {lab=CLKB}
+N -280 90 -280 130 {lab=S1}
+N -430 130 -280 130 {lab=S1}
+N -280 130 -130 130 {lab=S1}
+N -430 130 -430 170 {lab=S1}
+N -130 130 -130 170 {lab=S1}
+N 280 90 280 130 {lab=S2}
+N 130 130 280 130 {lab=S2}
+N 280 130 430 130 {lab=S2}
+N 430 130 430 170 {lab=S2}
+N 130 130 130 170 {lab=S2}
+N -510 200 -470 200 {lab=INP}
+N -210 200 -170 200 {lab=REFP}
+N 170 200 210 200 {lab=REFN}
+N 470 200 510 200 {lab=INN}
+N -430 200 -410 200 {lab=VDD}
+N -130 200 -110 200 {lab=VDD}
+N 110 200 130 200 {lab=VDD}
+N 410 200 430 200 {lab=VDD}
+N -430 230 -430 280 {lab=DX}
+N 130 230 130 280 {lab=DX}
+N -580 280 -480 280 {lab=DX}
+N -480 280 -430 280 {lab=DX}
+N -430 280 -200 280 {lab=DX}
+N -200 280 130 280 {lab=DX}
+N -130 230 -130 300 {lab=DY}
+N 430 230 430 300 {lab=DY}
+N -130 300 200 300 {lab=DY}
+N 200 300 430 300 {lab=DY}
+N 430 300 520 300 {lab=DY}
+N 520 300 580 300 {lab=DY}
+N -480 260 -480 280 {lab=DX}
+N 520 280 520 300 {lab=DY}
+N -200 280 -200 390 {lab=DX}
+N 200 300 200 390 {lab=DY}
+N -200 420 -180 420 {lab=VDD}
+N 180 420 200 420 {lab=VDD}
+N -200 590 -200 680 {lab=VSS}
+N 200 590 200 680 {lab=VSS}
+N -200 560 -200 590 {lab=VSS}
+N 200 560 200 590 {lab=VSS}
+N -200 450 -200 460 {lab=OX}
+N -200 460 -200 510 {lab=OX}
+N -200 510 -200 530 {lab=OX}
+N 200 450 200 460 {lab=OY}
+N 200 460 200 490 {lab=OY}
+N 200 490 200 530 {lab=OY}
+N -240 420 -240 490 {lab=OY}
+N -240 490 -240 560 {lab=OY}
+N 240 420 240 510 {lab=OX}
+N 240 510 240 560 {lab=OX}
+N -240 490 200 490 {lab=OY}
+N -200 510 240 510 {lab=OX}
+N -580 280 -580 530 {lab=DX}
+N -580 590 -580 680 {lab=VSS}
+N -580 560 -580 590 {lab=VSS}
+N -640 560 -620 560 {lab=CLKR}
+N 580 300 580 530 {lab=DY}
+N 580 590 580 680 {lab=VSS}
+N 580 560 580 590 {lab=VSS}
+N 620 560 640 560 {lab=CLKR}
+N -380 460 -380 530 {lab=OX}
+N -380 460 -200 460 {lab=OX}
+N -380 590 -380 680 {lab=VSS}
+N -380 560 -380 590 {lab=VSS}
+N -440 560 -420 560 {lab=CLKB}
+N 380 460 380 530 {lab=OY}
+N 200 460 380 460 {lab=OY}
+N 380 590 380 680 {lab=VSS}
+N 380 560 380 590 {lab=VSS}
+N 420 560 440 560 {lab=CLKB}
+N -490 -200 -470 -200 {lab=INP}
+N -430 -230 -350 -230 {lab=CLKB}
+N -350 -230 -350 -200 {lab=CLKB}
+N -350 -200 -350 -170 {lab=CLKB}
+N -430 -170 -350 -170 {lab=CLKB}
+N -350 -200 -330 -200 {lab=CLKB}
+N -430 -200 -410 -200 {lab=VDD}
+N -190 -200 -170 -200 {lab=REFP}
+N -130 -230 -50 -230 {lab=CLKB}
+N -50 -230 -50 -200 {lab=CLKB}
+N -50 -200 -50 -170 {lab=CLKB}
+N -130 -170 -50 -170 {lab=CLKB}
+N -50 -200 -30 -200 {lab=CLKB}
+N -130 -200 -110 -200 {lab=VDD}
+N 110 -200 130 -200 {lab=REFN}
+N 170 -230 250 -230 {lab=CLKB}
+N 250 -230 250 -200 {lab=CLKB}
+N 250 -200 250 -170 {lab=CLKB}
+N 170 -170 250 -170 {lab=CLKB}
+N 250 -200 270 -200 {lab=CLKB}
+N 170 -200 190 -200 {lab=VDD}
+N 410 -200 430 -200 {lab=INN}
+N 470 -230 550 -230 {lab=CLKB}
+N 550 -230 550 -200 {lab=CLKB}
+N 550 -200 550 -170 {lab=CLKB}
+N 470 -170 550 -170 {lab=CLKB}
+N 550 -200 570 -200 {lab=CLKB}
+N 470 -200 490 -200 {lab=VDD}
+N 840 200 860 200 {lab=OX}
+N 840 400 860 400 {lab=OY}
+N 940 200 1040 200 {lab=XB}
+N 940 400 1040 400 {lab=YB}
+N 1160 420 1200 420 {lab=Q}
+N 1200 320 1200 420 {lab=Q}
+N 1000 320 1200 320 {lab=Q}
+N 1000 240 1000 320 {lab=Q}
+N 1000 240 1040 240 {lab=Q}
+N 1160 220 1220 220 {lab=QB}
+N 1220 220 1220 340 {lab=QB}
+N 1020 340 1220 340 {lab=QB}
+N 1020 340 1020 440 {lab=QB}
+N 1020 440 1040 440 {lab=QB}
+N 1200 420 1280 420 {lab=Q}
+N 1220 220 1280 220 {lab=QB}
+N -380 -20 -280 -20 {lab=VDD}
+N -280 -20 280 -20 {lab=VDD}
+N -680 680 -580 680 {lab=VSS}
+N -580 680 -380 680 {lab=VSS}
+N -380 680 -200 680 {lab=VSS}
+N -200 680 200 680 {lab=VSS}
+N 200 680 380 680 {lab=VSS}
+N 380 680 580 680 {lab=VSS}
+C {lab_pin.sym} -340 60 0 0 {name=l1 lab=CLKB}
+C {lab_pin.sym} 340 60 0 1 {name=l2 lab=CLKB}
+C {lab_pin.sym} -410 200 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} -110 200 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} 110 200 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 410 200 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} -480 260 1 0 {name=l7 lab=DX}
+C {lab_pin.sym} 520 280 1 0 {name=l8 lab=DY}
+C {lab_pin.sym} -180 420 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 180 420 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} -200 470 0 0 {name=l11 lab=OX}
+C {lab_pin.sym} 200 470 0 1 {name=l12 lab=OY}
+C {lab_pin.sym} -640 560 0 0 {name=l13 lab=CLKR}
+C {lab_pin.sym} 640 560 0 1 {name=l14 lab=CLKR}
+C {lab_pin.sym} -440 560 0 0 {name=l15 lab=CLKB}
+C {lab_pin.sym} 440 560 0 1 {name=l16 lab=CLKB}
+C {lab_pin.sym} -490 -200 0 0 {name=l17 lab=INP}
+C {lab_pin.sym} -330 -200 0 1 {name=l18 lab=CLKB}
+C {lab_pin.sym} -410 -200 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} -190 -200 0 0 {name=l20 lab=REFP}
+C {lab_pin.sym} -30 -200 0 1 {name=l21 lab=CLKB}
+C {lab_pin.sym} -110 -200 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 110 -200 0 0 {name=l23 lab=REFN}
+C {lab_pin.sym} 270 -200 0 1 {name=l24 lab=CLKB}
+C {lab_pin.sym} 190 -200 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 410 -200 0 0 {name=l26 lab=INN}
+C {lab_pin.sym} 570 -200 0 1 {name=l27 lab=CLKB}
+C {lab_pin.sym} 490 -200 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 840 200 0 0 {name=l29 lab=OX}
+C {lab_pin.sym} 840 400 0 0 {name=l30 lab=OY}

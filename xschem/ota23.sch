@@ -9,345 +9,483 @@ V {}
 S {}
 E {}
 T {ota23   integrators 2 and 3, integrate in phase 2} 0 -260 0 0 0.6 0.6 {}
-T {ports} -40 -120 0 0 0.4 0.4 {}
-T {bias} 300 -120 0 0 0.4 0.4 {}
-T {first stage, folded cascode} 2100 -120 0 0 0.4 0.4 {}
-T {second stage} 3600 -120 0 0 0.4 0.4 {}
-T {switched-capacitor CMFB} 5100 -120 0 0 0.4 0.4 {}
-C {iopin.sym} 0 0 0 0 {name=p0 lab=VDD}
-C {iopin.sym} 0 30 0 0 {name=p1 lab=VSS}
-C {ipin.sym} 0 60 0 0 {name=p2 lab=INP}
-C {ipin.sym} 0 90 0 0 {name=p3 lab=INN}
-C {opin.sym} 0 120 0 0 {name=p4 lab=OUTP}
-C {opin.sym} 0 150 0 0 {name=p5 lab=OUTN}
-C {ipin.sym} 0 180 0 0 {name=p6 lab=VCM}
-C {iopin.sym} 0 210 0 0 {name=p7 lab=IB}
-C {ipin.sym} 0 240 0 0 {name=p8 lab=CON1}
-C {ipin.sym} 0 270 0 0 {name=p9 lab=CON2}
-C {ipin.sym} 0 300 0 0 {name=p11 lab=REF1}
-C {ipin.sym} 0 330 0 0 {name=p12 lab=REF2}
-C {ipin.sym} 0 360 0 0 {name=p10 lab=RST}
-T {CMFB phases from clockgen, at VDDD levels} -40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MREF l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 130 0 1 {name=l100 lab=IB}
-C {lab_pin.sym} 280 100 0 0 {name=l101 lab=IB}
-C {lab_pin.sym} 320 70 0 1 {name=l102 lab=VDD}
-C {lab_pin.sym} 320 100 0 1 {name=l103 lab=VDD}
-T {IB diode, L 1 matches every PMOS mirror} 260 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MBN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 130 0 1 {name=l104 lab=vbn}
-C {lab_pin.sym} 580 100 0 0 {name=l105 lab=IB}
-C {lab_pin.sym} 620 70 0 1 {name=l106 lab=VDD}
-C {lab_pin.sym} 620 100 0 1 {name=l107 lab=VDD}
-T {20 uA into the NMOS reference} 560 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MBN l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 290 0 1 {name=l108 lab=vbn}
-C {lab_pin.sym} 580 320 0 0 {name=l109 lab=vbn}
-C {lab_pin.sym} 620 350 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 620 320 0 1 {name=l111 lab=VSS}
-T {NMOS reference, L 2 like M3, MPF and MPC} 560 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=MBN3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 350 0 1 {name=l112 lab=vbs}
-C {lab_pin.sym} 280 320 0 0 {name=l113 lab=IB}
-C {lab_pin.sym} 320 290 0 1 {name=l114 lab=VDD}
-C {lab_pin.sym} 320 320 0 1 {name=l115 lab=VDD}
-T {20 uA into the second-stage reference} 260 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 540 0 0 {name=MBS l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 510 0 1 {name=l116 lab=vbs}
-C {lab_pin.sym} 280 540 0 0 {name=l117 lab=vbs}
-C {lab_pin.sym} 320 570 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 320 540 0 1 {name=l119 lab=VSS}
-T {second-stage reference, L 1 and 10 um fingers like M11} 260 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MBC1 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 130 0 1 {name=l120 lab=vcn}
-C {lab_pin.sym} 880 100 0 0 {name=l121 lab=IB}
-C {lab_pin.sym} 920 70 0 1 {name=l122 lab=VDD}
-C {lab_pin.sym} 920 100 0 1 {name=l123 lab=VDD}
-T {10 uA into the cascode bias} 860 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MCN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 290 0 1 {name=l124 lab=vcn}
-C {lab_pin.sym} 880 320 0 0 {name=l125 lab=vcn}
-C {lab_pin.sym} 920 350 0 1 {name=l126 lab=VSS}
-C {lab_pin.sym} 920 320 0 1 {name=l127 lab=VSS}
-T {narrow L 0.5 diode puts the fold nodes near 0.25 V} 860 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MCP l=1u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 1 {name=l128 lab=vcp}
-C {lab_pin.sym} 1180 100 0 0 {name=l129 lab=vcp}
-C {lab_pin.sym} 1220 70 0 1 {name=l130 lab=VDD}
-C {lab_pin.sym} 1220 100 0 1 {name=l131 lab=VDD}
-T {narrow diode leaves about 0.25 V across M6} 1160 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MBC2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 1 {name=l132 lab=vcp}
-C {lab_pin.sym} 1180 320 0 0 {name=l133 lab=vbn}
-C {lab_pin.sym} 1220 350 0 1 {name=l134 lab=VSS}
-C {lab_pin.sym} 1220 320 0 1 {name=l135 lab=VSS}
-T {10 uA out of the PMOS cascode bias} 1160 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=MPT l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 130 0 1 {name=l136 lab=vpt}
-C {lab_pin.sym} 1480 100 0 0 {name=l137 lab=vpt}
-C {lab_pin.sym} 1520 70 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 1520 100 0 1 {name=l139 lab=VDD}
-T {diode of the top sources, 1:1 to M6} 1460 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 320 0 0 {name=MPF l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 290 0 1 {name=l140 lab=vpt}
-C {lab_pin.sym} 1480 320 0 0 {name=l141 lab=vbn}
-C {lab_pin.sym} 1520 350 0 1 {name=l142 lab=VSS}
-C {lab_pin.sym} 1520 320 0 1 {name=l143 lab=VSS}
-T {fixed share of the top-source current} 1460 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 540 0 0 {name=MPC l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 510 0 1 {name=l144 lab=vpt}
-C {lab_pin.sym} 1480 540 0 0 {name=l145 lab=cmc}
-C {lab_pin.sym} 1520 570 0 1 {name=l146 lab=VSS}
-C {lab_pin.sym} 1520 540 0 1 {name=l147 lab=VSS}
-T {CMFB share, sets the common-mode loop gain} 1460 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=MT l=1u w=32u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 130 0 1 {name=l148 lab=tail}
-C {lab_pin.sym} 2080 100 0 0 {name=l149 lab=IB}
-C {lab_pin.sym} 2120 70 0 1 {name=l150 lab=VDD}
-C {lab_pin.sym} 2120 100 0 1 {name=l151 lab=VDD}
-T {tail, 3.2 times IB} 2060 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=M1P l=0.5u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 350 0 1 {name=l152 lab=fp}
-C {lab_pin.sym} 2080 320 0 0 {name=l153 lab=INP}
-C {lab_pin.sym} 2120 290 0 1 {name=l154 lab=tail}
-C {lab_pin.sym} 2120 320 0 1 {name=l155 lab=tail}
-T {weak inversion for gm, 30 um2 gate against 1/f noise} 2060 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 320 0 0 {name=M1N l=0.5u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 350 0 1 {name=l156 lab=fn}
-C {lab_pin.sym} 2680 320 0 0 {name=l157 lab=INN}
-C {lab_pin.sym} 2720 290 0 1 {name=l158 lab=tail}
-C {lab_pin.sym} 2720 320 0 1 {name=l159 lab=tail}
-T {matched to M1P} 2660 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=M6P l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 130 0 1 {name=l160 lab=xp}
-C {lab_pin.sym} 2380 100 0 0 {name=l161 lab=vpt}
-C {lab_pin.sym} 2420 70 0 1 {name=l162 lab=VDD}
-C {lab_pin.sym} 2420 100 0 1 {name=l163 lab=VDD}
-T {L 1 at 0.2 V overdrive, low gm and 1/f noise} 2360 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 320 0 0 {name=M5P l=0.3u w=22u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 350 0 1 {name=l164 lab=o1p}
-C {lab_pin.sym} 2380 320 0 0 {name=l165 lab=vcp}
-C {lab_pin.sym} 2420 290 0 1 {name=l166 lab=xp}
-C {lab_pin.sym} 2420 320 0 1 {name=l167 lab=VDD}
-T {wide for headroom at ss 125 C} 2360 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 540 0 0 {name=M4P l=0.5u w=13.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 510 0 1 {name=l168 lab=o1p}
-C {lab_pin.sym} 2380 540 0 0 {name=l169 lab=vcn}
-C {lab_pin.sym} 2420 570 0 1 {name=l170 lab=fp}
-C {lab_pin.sym} 2420 540 0 1 {name=l171 lab=VSS}
-T {L 0.5 for cascode gain at 0.4 V} 2360 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 760 0 0 {name=M3P l=2u w=26.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 730 0 1 {name=l172 lab=fp}
-C {lab_pin.sym} 2380 760 0 0 {name=l173 lab=vbn}
-C {lab_pin.sym} 2420 790 0 1 {name=l174 lab=VSS}
-C {lab_pin.sym} 2420 760 0 1 {name=l175 lab=VSS}
-T {L 2 at high overdrive, low gm and 1/f noise} 2360 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=M6N l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 130 0 1 {name=l176 lab=xn}
-C {lab_pin.sym} 2980 100 0 0 {name=l177 lab=vpt}
-C {lab_pin.sym} 3020 70 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 3020 100 0 1 {name=l179 lab=VDD}
-T {as M6P} 2960 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 320 0 0 {name=M5N l=0.3u w=22u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 350 0 1 {name=l180 lab=o1n}
-C {lab_pin.sym} 2980 320 0 0 {name=l181 lab=vcp}
-C {lab_pin.sym} 3020 290 0 1 {name=l182 lab=xn}
-C {lab_pin.sym} 3020 320 0 1 {name=l183 lab=VDD}
-T {as M5P} 2960 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 540 0 0 {name=M4N l=0.5u w=13.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 510 0 1 {name=l184 lab=o1n}
-C {lab_pin.sym} 2980 540 0 0 {name=l185 lab=vcn}
-C {lab_pin.sym} 3020 570 0 1 {name=l186 lab=fn}
-C {lab_pin.sym} 3020 540 0 1 {name=l187 lab=VSS}
-T {as M4P} 2960 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 760 0 0 {name=M3N l=2u w=26.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 730 0 1 {name=l188 lab=fn}
-C {lab_pin.sym} 2980 760 0 0 {name=l189 lab=vbn}
-C {lab_pin.sym} 3020 790 0 1 {name=l190 lab=VSS}
-C {lab_pin.sym} 3020 760 0 1 {name=l191 lab=VSS}
-T {as M3P} 2960 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=M10P l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 130 0 1 {name=l192 lab=OUTP}
-C {lab_pin.sym} 3580 100 0 0 {name=l193 lab=o1p}
-C {lab_pin.sym} 3620 70 0 1 {name=l194 lab=VDD}
-C {lab_pin.sym} 3620 100 0 1 {name=l195 lab=VDD}
-T {L 0.2 keeps o1 light, gm sets the output pole} 3560 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 540 0 0 {name=M11P l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 510 0 1 {name=l196 lab=OUTP}
-C {lab_pin.sym} 3580 540 0 0 {name=l197 lab=vbs}
-C {lab_pin.sym} 3620 570 0 1 {name=l198 lab=VSS}
-C {lab_pin.sym} 3620 540 0 1 {name=l199 lab=VSS}
-T {6 times MBS, low density keeps it saturated at 0.15 V} 3560 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 100 0 0 {name=CCP model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 70 0 1 {name=l200 lab=o1p}
-C {lab_pin.sym} 3900 130 0 1 {name=l201 lab=zp}
-T {300 fF with gm1 sets GBW} 3860 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3900 320 0 0 {name=RZP w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3900 290 0 1 {name=l202 lab=zp}
-C {lab_pin.sym} 3900 350 0 1 {name=l203 lab=OUTP}
-T {zero just below the hold-phase crossover} 3860 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 100 0 0 {name=M10N l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 130 0 1 {name=l204 lab=OUTN}
-C {lab_pin.sym} 4180 100 0 0 {name=l205 lab=o1n}
-C {lab_pin.sym} 4220 70 0 1 {name=l206 lab=VDD}
-C {lab_pin.sym} 4220 100 0 1 {name=l207 lab=VDD}
-T {as M10P} 4160 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 540 0 0 {name=M11N l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 510 0 1 {name=l208 lab=OUTN}
-C {lab_pin.sym} 4180 540 0 0 {name=l209 lab=vbs}
-C {lab_pin.sym} 4220 570 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 4220 540 0 1 {name=l211 lab=VSS}
-T {as M11P} 4160 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4500 100 0 0 {name=CCN model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4500 70 0 1 {name=l212 lab=o1n}
-C {lab_pin.sym} 4500 130 0 1 {name=l213 lab=zn}
-T {as CCP} 4460 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4500 320 0 0 {name=RZN w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4500 290 0 1 {name=l214 lab=zn}
-C {lab_pin.sym} 4500 350 0 1 {name=l215 lab=OUTN}
-T {as RZP} 4460 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 540 0 0 {name=CD model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 510 0 1 {name=l216 lab=vbn}
-C {lab_pin.sym} 1800 570 0 1 {name=l217 lab=VSS}
-T {keeps vbn quiet for the common-mode loop} 1760 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 760 0 0 {name=CDS model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 730 0 1 {name=l218 lab=vbs}
-C {lab_pin.sym} 1800 790 0 1 {name=l219 lab=VSS}
-T {keeps vbs quiet for the common-mode loop} 1760 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 760 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3600 730 0 1 {name=l220 lab=o1p}
-C {lab_pin.sym} 3600 790 0 1 {name=l221 lab=VSS}
-T {wire load on o1p} 3560 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3900 760 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3900 730 0 1 {name=l222 lab=o1n}
-C {lab_pin.sym} 3900 790 0 1 {name=l223 lab=VSS}
-T {wire load on o1n} 3860 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 760 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4200 730 0 1 {name=l224 lab=fp}
-C {lab_pin.sym} 4200 790 0 1 {name=l225 lab=VSS}
-T {wire load on fp} 4160 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4500 760 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4500 730 0 1 {name=l226 lab=fn}
-C {lab_pin.sym} 4500 790 0 1 {name=l227 lab=VSS}
-T {wire load on fn} 4460 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4800 760 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4800 730 0 1 {name=l228 lab=cmc}
-C {lab_pin.sym} 4800 790 0 1 {name=l229 lab=VSS}
-T {wire load on cmc} 4760 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5100 100 0 0 {name=CSP model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5100 70 0 1 {name=l230 lab=OUTP}
-C {lab_pin.sym} 5100 130 0 1 {name=l231 lab=cmc}
-T {60 fF sense capacitor} 5060 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5400 100 0 0 {name=CSN model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5400 70 0 1 {name=l232 lab=OUTN}
-C {lab_pin.sym} 5400 130 0 1 {name=l233 lab=cmc}
-T {as CSP} 5360 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 100 0 0 {name=MRP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 70 0 1 {name=l234 lab=cmc}
-C {lab_pin.sym} 5680 100 0 0 {name=l235 lab=RST}
-C {lab_pin.sym} 5720 130 0 1 {name=l236 lab=OUTP}
-C {lab_pin.sym} 5720 100 0 1 {name=l237 lab=VSS}
-T {reset ties cmc to the output CM, loop stays closed} 5660 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 100 0 0 {name=MRN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 70 0 1 {name=l238 lab=cmc}
-C {lab_pin.sym} 5980 100 0 0 {name=l239 lab=RST}
-C {lab_pin.sym} 6020 130 0 1 {name=l240 lab=OUTN}
-C {lab_pin.sym} 6020 100 0 1 {name=l241 lab=VSS}
-T {as MRP} 5960 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5100 540 0 0 {name=CAP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5100 510 0 1 {name=l242 lab=aap}
-C {lab_pin.sym} 5100 570 0 1 {name=l243 lab=bap}
-T {20 fF, 0.3 of the sense capacitor} 5060 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 760 0 0 {name=MVAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 730 0 1 {name=l244 lab=aap}
-C {lab_pin.sym} 5080 760 0 0 {name=l245 lab=REF1}
-C {lab_pin.sym} 5120 790 0 1 {name=l246 lab=VCM}
-C {lab_pin.sym} 5120 760 0 1 {name=l247 lab=VSS}
-T {L 0.3 for overdrive at ss -40 C} 5060 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 980 0 0 {name=MBAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 950 0 1 {name=l248 lab=bap}
-C {lab_pin.sym} 5080 980 0 0 {name=l249 lab=REF1}
-C {lab_pin.sym} 5120 1010 0 1 {name=l250 lab=vbn}
-C {lab_pin.sym} 5120 980 0 1 {name=l251 lab=VSS}
-T {L 0.3 for overdrive at ss -40 C} 5060 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1200 0 0 {name=MOAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 1170 0 1 {name=l252 lab=aap}
-C {lab_pin.sym} 5080 1200 0 0 {name=l253 lab=CON2}
-C {lab_pin.sym} 5120 1230 0 1 {name=l254 lab=OUTP}
-C {lab_pin.sym} 5120 1200 0 1 {name=l255 lab=VSS}
-T {L 0.3 for overdrive at ss -40 C} 5060 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1420 0 0 {name=MCAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 1390 0 1 {name=l256 lab=bap}
-C {lab_pin.sym} 5080 1420 0 0 {name=l257 lab=CON2}
-C {lab_pin.sym} 5120 1450 0 1 {name=l258 lab=cmc}
-C {lab_pin.sym} 5120 1420 0 1 {name=l259 lab=VSS}
-T {L 0.3 for overdrive at ss -40 C} 5060 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5400 540 0 0 {name=CAN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5400 510 0 1 {name=l260 lab=aan}
-C {lab_pin.sym} 5400 570 0 1 {name=l261 lab=ban}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 760 0 0 {name=MVAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 730 0 1 {name=l262 lab=aan}
-C {lab_pin.sym} 5380 760 0 0 {name=l263 lab=REF1}
-C {lab_pin.sym} 5420 790 0 1 {name=l264 lab=VCM}
-C {lab_pin.sym} 5420 760 0 1 {name=l265 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 980 0 0 {name=MBAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 950 0 1 {name=l266 lab=ban}
-C {lab_pin.sym} 5380 980 0 0 {name=l267 lab=REF1}
-C {lab_pin.sym} 5420 1010 0 1 {name=l268 lab=vbn}
-C {lab_pin.sym} 5420 980 0 1 {name=l269 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1200 0 0 {name=MOAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1170 0 1 {name=l270 lab=aan}
-C {lab_pin.sym} 5380 1200 0 0 {name=l271 lab=CON2}
-C {lab_pin.sym} 5420 1230 0 1 {name=l272 lab=OUTN}
-C {lab_pin.sym} 5420 1200 0 1 {name=l273 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1420 0 0 {name=MCAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1390 0 1 {name=l274 lab=ban}
-C {lab_pin.sym} 5380 1420 0 0 {name=l275 lab=CON2}
-C {lab_pin.sym} 5420 1450 0 1 {name=l276 lab=cmc}
-C {lab_pin.sym} 5420 1420 0 1 {name=l277 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 5700 540 0 0 {name=CBP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5700 510 0 1 {name=l278 lab=abp}
-C {lab_pin.sym} 5700 570 0 1 {name=l279 lab=bbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 760 0 0 {name=MVBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 730 0 1 {name=l280 lab=abp}
-C {lab_pin.sym} 5680 760 0 0 {name=l281 lab=REF2}
-C {lab_pin.sym} 5720 790 0 1 {name=l282 lab=VCM}
-C {lab_pin.sym} 5720 760 0 1 {name=l283 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 980 0 0 {name=MBBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 950 0 1 {name=l284 lab=bbp}
-C {lab_pin.sym} 5680 980 0 0 {name=l285 lab=REF2}
-C {lab_pin.sym} 5720 1010 0 1 {name=l286 lab=vbn}
-C {lab_pin.sym} 5720 980 0 1 {name=l287 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1200 0 0 {name=MOBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 1170 0 1 {name=l288 lab=abp}
-C {lab_pin.sym} 5680 1200 0 0 {name=l289 lab=CON1}
-C {lab_pin.sym} 5720 1230 0 1 {name=l290 lab=OUTP}
-C {lab_pin.sym} 5720 1200 0 1 {name=l291 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1420 0 0 {name=MCBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 1390 0 1 {name=l292 lab=bbp}
-C {lab_pin.sym} 5680 1420 0 0 {name=l293 lab=CON1}
-C {lab_pin.sym} 5720 1450 0 1 {name=l294 lab=cmc}
-C {lab_pin.sym} 5720 1420 0 1 {name=l295 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 6000 540 0 0 {name=CBN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6000 510 0 1 {name=l296 lab=abn}
-C {lab_pin.sym} 6000 570 0 1 {name=l297 lab=bbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 760 0 0 {name=MVBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 730 0 1 {name=l298 lab=abn}
-C {lab_pin.sym} 5980 760 0 0 {name=l299 lab=REF2}
-C {lab_pin.sym} 6020 790 0 1 {name=l300 lab=VCM}
-C {lab_pin.sym} 6020 760 0 1 {name=l301 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 980 0 0 {name=MBBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 950 0 1 {name=l302 lab=bbn}
-C {lab_pin.sym} 5980 980 0 0 {name=l303 lab=REF2}
-C {lab_pin.sym} 6020 1010 0 1 {name=l304 lab=vbn}
-C {lab_pin.sym} 6020 980 0 1 {name=l305 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1200 0 0 {name=MOBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 1170 0 1 {name=l306 lab=abn}
-C {lab_pin.sym} 5980 1200 0 0 {name=l307 lab=CON1}
-C {lab_pin.sym} 6020 1230 0 1 {name=l308 lab=OUTN}
-C {lab_pin.sym} 6020 1200 0 1 {name=l309 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1420 0 0 {name=MCBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 1390 0 1 {name=l310 lab=bbn}
-C {lab_pin.sym} 5980 1420 0 0 {name=l311 lab=CON1}
-C {lab_pin.sym} 6020 1450 0 1 {name=l312 lab=cmc}
-C {lab_pin.sym} 6020 1420 0 1 {name=l313 lab=VSS}
+T {bias} 40 -120 0 0 0.4 0.4 {}
+T {first stage, folded cascode} 3500 -120 0 0 0.4 0.4 {}
+T {second stage} 3100 -120 0 0 0.4 0.4 {}
+T {switched-capacitor CMFB} 5900 -120 0 0 0.4 0.4 {}
+T {CMFB phases from clockgen, at VDDD levels} 5900 -80 0 0 0.2 0.2 {}
+C {iopin.sym} 60 20 0 0 {name=p0 lab=VDD}
+C {iopin.sym} 480 640 0 0 {name=p1 lab=VSS}
+C {ipin.sym} 3920 240 0 0 {name=p2 lab=INP}
+C {ipin.sym} 4480 240 2 0 {name=p3 lab=INN}
+C {opin.sym} 2820 390 2 0 {name=p4 lab=OUTP}
+C {opin.sym} 5580 390 0 0 {name=p5 lab=OUTN}
+C {ipin.sym} 5970 780 0 0 {name=p6 lab=VCM}
+C {iopin.sym} 40 100 0 0 {name=p7 lab=IB}
+C {ipin.sym} 5960 -40 0 0 {name=p8 lab=CON1}
+C {ipin.sym} 5960 -10 0 0 {name=p9 lab=CON2}
+C {ipin.sym} 5960 20 0 0 {name=p11 lab=REF1}
+C {ipin.sym} 5960 50 0 0 {name=p12 lab=REF2}
+C {ipin.sym} 5960 80 0 0 {name=p10 lab=RST}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MREF l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {IB diode, L 1 matches every PMOS mirror} 130 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MBN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA into the NMOS reference} 550 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MBN l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS reference, L 2 like M3, MPF and MPC} 550 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MBN3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA into the second-stage reference} 970 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 540 0 0 {name=MBS l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second-stage reference, L 1 and 10 um fingers like M11} 970 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=MBC1 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA into the cascode bias} 1390 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=MCN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow L 0.5 diode puts the fold nodes near 0.25 V} 1390 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 100 0 0 {name=MCP l=1u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow diode leaves about 0.25 V across M6} 1810 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 540 0 0 {name=MBC2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 uA out of the PMOS cascode bias} 1810 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MPT l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode of the top sources, 1:1 to M6} 2230 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 540 0 0 {name=MPF l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed share of the top-source current} 2230 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 540 0 0 {name=MPC l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share, sets the common-mode loop gain} 2590 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 100 0 0 {name=MT l=1u w=32u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 3.2 times IB} 4210 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 240 0 0 {name=M1P l=0.5u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion for gm, 30 um2 gate against 1/f noise} 4010 278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4420 240 0 1 {name=M1N l=0.5u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to M1P} 4410 278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=M6P l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 1 at 0.2 V overdrive, low gm and 1/f noise} 3630 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 240 0 0 {name=M5P l=0.3u w=22u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for headroom at ss 125 C} 3630 278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 380 0 0 {name=M4P l=0.5u w=13.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.5 for cascode gain at 0.4 V} 3630 418 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 540 0 0 {name=M3P l=2u w=26.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 2 at high overdrive, low gm and 1/f noise} 3630 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 100 0 1 {name=M6N l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M6P} 4790 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 240 0 1 {name=M5N l=0.3u w=22u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M5P} 4790 278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 380 0 1 {name=M4N l=0.5u w=13.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M4P} 4790 418 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 540 0 1 {name=M3N l=2u w=26.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M3P} 4790 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 240 0 1 {name=M10P l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.2 keeps o1 light, gm sets the output pole} 2890 278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 540 0 1 {name=M11P l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 times MBS, low density keeps it saturated at 0.15 V} 2890 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3150 340 0 0 {name=CCP model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+T {300 fF with gm1 sets GBW} 3170 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3150 430 0 0 {name=RZP w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {zero just below the hold-phase crossover} 3170 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5500 240 0 0 {name=M10N l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M10P} 5530 278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 540 0 0 {name=M11N l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M11P} 5530 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5250 340 0 0 {name=CCN model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+T {as CCP} 5270 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5250 430 0 0 {name=RZN w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {as RZP} 5270 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 400 0 0 {name=CD model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+T {keeps vbn quiet for the common-mode loop} 660 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 400 0 0 {name=CDS model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+T {keeps vbs quiet for the common-mode loop} 1080 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3380 340 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+T {wire load on o1p} 3400 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5020 340 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+T {wire load on o1n} 5040 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 490 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+T {wire load on fp} 3820 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4600 490 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+T {wire load on fn} 4620 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6800 430 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+T {wire load on cmc} 6820 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6000 300 0 0 {name=CSP model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
+T {60 fF sense capacitor} 6020 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6200 300 0 0 {name=CSN model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
+T {as CSP} 6220 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6420 300 2 0 {name=MRP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset ties cmc to the output CM, loop stays closed} 6450 338 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6620 300 2 0 {name=MRN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MRP} 6650 338 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6150 900 0 0 {name=CAP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+T {20 fF, 0.3 of the sense capacitor} 6170 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6040 760 1 0 {name=MVAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 5980 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6040 1000 1 0 {name=MBAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 5980 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 3 1 {name=MOAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 5980 672 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6260 1000 3 1 {name=MCAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 5980 1122 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6670 900 0 0 {name=CAN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6560 760 1 0 {name=MVAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6560 1000 1 0 {name=MBAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6780 760 3 1 {name=MOAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6780 1000 3 1 {name=MCAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7190 900 0 0 {name=CBP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7080 760 1 0 {name=MVBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7080 1000 1 0 {name=MBBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7300 760 3 1 {name=MOBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7300 1000 3 1 {name=MCBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7710 900 0 0 {name=CBN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 760 1 0 {name=MVBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 1000 1 0 {name=MBBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7820 760 3 1 {name=MOBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7820 1000 3 1 {name=MCBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 20 120 70 {lab=VDD}
+N 120 70 120 100 {lab=VDD}
+N 80 100 80 130 {lab=IB}
+N 80 130 120 130 {lab=IB}
+N 40 100 80 100 {lab=IB}
+N 540 20 540 70 {lab=VDD}
+N 540 70 540 100 {lab=VDD}
+N 480 100 500 100 {lab=IB}
+N 540 570 540 640 {lab=VSS}
+N 540 540 540 570 {lab=VSS}
+N 540 130 540 320 {lab=vbn}
+N 540 320 540 370 {lab=vbn}
+N 540 370 540 510 {lab=vbn}
+N 500 510 500 540 {lab=vbn}
+N 500 510 540 510 {lab=vbn}
+N 540 320 560 320 {lab=vbn}
+N 960 20 960 70 {lab=VDD}
+N 960 70 960 100 {lab=VDD}
+N 900 100 920 100 {lab=IB}
+N 960 570 960 640 {lab=VSS}
+N 960 540 960 570 {lab=VSS}
+N 960 130 960 320 {lab=vbs}
+N 960 320 960 370 {lab=vbs}
+N 960 370 960 510 {lab=vbs}
+N 920 510 920 540 {lab=vbs}
+N 920 510 960 510 {lab=vbs}
+N 960 320 980 320 {lab=vbs}
+N 1380 20 1380 70 {lab=VDD}
+N 1380 70 1380 100 {lab=VDD}
+N 1320 100 1340 100 {lab=IB}
+N 1380 570 1380 640 {lab=VSS}
+N 1380 540 1380 570 {lab=VSS}
+N 1380 130 1380 320 {lab=vcn}
+N 1380 320 1380 510 {lab=vcn}
+N 1340 510 1340 540 {lab=vcn}
+N 1340 510 1380 510 {lab=vcn}
+N 1380 320 1400 320 {lab=vcn}
+N 1800 20 1800 70 {lab=VDD}
+N 1800 70 1800 100 {lab=VDD}
+N 1760 100 1760 130 {lab=vcp}
+N 1760 130 1800 130 {lab=vcp}
+N 1800 570 1800 640 {lab=VSS}
+N 1800 540 1800 570 {lab=VSS}
+N 1740 540 1760 540 {lab=vbn}
+N 1800 130 1800 320 {lab=vcp}
+N 1800 320 1800 510 {lab=vcp}
+N 1800 320 1820 320 {lab=vcp}
+N 2220 20 2220 70 {lab=VDD}
+N 2220 70 2220 100 {lab=VDD}
+N 2180 100 2180 130 {lab=vpt}
+N 2180 130 2220 130 {lab=vpt}
+N 2220 570 2220 640 {lab=VSS}
+N 2220 540 2220 570 {lab=VSS}
+N 2160 540 2180 540 {lab=vbn}
+N 2580 570 2580 640 {lab=VSS}
+N 2580 540 2580 570 {lab=VSS}
+N 2520 540 2540 540 {lab=cmc}
+N 2220 130 2220 320 {lab=vpt}
+N 2220 320 2220 460 {lab=vpt}
+N 2220 460 2220 510 {lab=vpt}
+N 2580 460 2580 510 {lab=vpt}
+N 2220 460 2580 460 {lab=vpt}
+N 2220 320 2240 320 {lab=vpt}
+N 540 370 640 370 {lab=vbn}
+N 640 430 640 640 {lab=VSS}
+N 960 370 1060 370 {lab=vbs}
+N 1060 430 1060 640 {lab=VSS}
+N 4200 20 4200 70 {lab=VDD}
+N 4200 70 4200 100 {lab=VDD}
+N 4140 100 4160 100 {lab=IB}
+N 4200 130 4200 170 {lab=tail}
+N 4000 170 4200 170 {lab=tail}
+N 4200 170 4400 170 {lab=tail}
+N 4000 170 4000 210 {lab=tail}
+N 4400 170 4400 210 {lab=tail}
+N 4000 210 4000 240 {lab=tail}
+N 4400 210 4400 240 {lab=tail}
+N 3920 240 3960 240 {lab=INP}
+N 4440 240 4480 240 {lab=INN}
+N 3620 20 3620 70 {lab=VDD}
+N 3620 70 3620 100 {lab=VDD}
+N 3560 100 3580 100 {lab=vpt}
+N 3560 240 3580 240 {lab=vcp}
+N 3620 240 3640 240 {lab=VDD}
+N 3560 380 3580 380 {lab=vcn}
+N 3620 380 3640 380 {lab=VSS}
+N 3620 570 3620 640 {lab=VSS}
+N 3620 540 3620 570 {lab=VSS}
+N 3560 540 3580 540 {lab=vbn}
+N 3620 130 3620 210 {lab=xp}
+N 3620 270 3620 310 {lab=o1p}
+N 3620 310 3620 350 {lab=o1p}
+N 3620 410 3620 460 {lab=fp}
+N 3620 460 3620 510 {lab=fp}
+N 4000 270 4000 460 {lab=fp}
+N 3620 460 3800 460 {lab=fp}
+N 3800 460 4000 460 {lab=fp}
+N 3800 520 3800 640 {lab=VSS}
+N 4780 20 4780 70 {lab=VDD}
+N 4780 70 4780 100 {lab=VDD}
+N 4820 100 4840 100 {lab=vpt}
+N 4820 240 4840 240 {lab=vcp}
+N 4760 240 4780 240 {lab=VDD}
+N 4820 380 4840 380 {lab=vcn}
+N 4760 380 4780 380 {lab=VSS}
+N 4780 570 4780 640 {lab=VSS}
+N 4780 540 4780 570 {lab=VSS}
+N 4820 540 4840 540 {lab=vbn}
+N 4780 130 4780 210 {lab=xn}
+N 4780 270 4780 310 {lab=o1n}
+N 4780 310 4780 350 {lab=o1n}
+N 4780 410 4780 460 {lab=fn}
+N 4780 460 4780 510 {lab=fn}
+N 4400 270 4400 460 {lab=fn}
+N 4400 460 4600 460 {lab=fn}
+N 4600 460 4780 460 {lab=fn}
+N 4600 520 4600 640 {lab=VSS}
+N 2880 20 2880 210 {lab=VDD}
+N 2880 210 2880 240 {lab=VDD}
+N 2880 570 2880 640 {lab=VSS}
+N 2880 540 2880 570 {lab=VSS}
+N 2920 540 2940 540 {lab=vbs}
+N 2880 270 2880 390 {lab=OUTP}
+N 2880 390 2880 480 {lab=OUTP}
+N 2880 480 2880 510 {lab=OUTP}
+N 2820 390 2880 390 {lab=OUTP}
+N 2960 310 3150 310 {lab=o1p}
+N 3150 310 3380 310 {lab=o1p}
+N 3380 310 3620 310 {lab=o1p}
+N 2960 240 2960 310 {lab=o1p}
+N 2920 240 2960 240 {lab=o1p}
+N 3150 370 3150 400 {lab=zp}
+N 3150 460 3150 480 {lab=OUTP}
+N 2880 480 3150 480 {lab=OUTP}
+N 3380 370 3380 640 {lab=VSS}
+N 5520 20 5520 210 {lab=VDD}
+N 5520 210 5520 240 {lab=VDD}
+N 5520 570 5520 640 {lab=VSS}
+N 5520 540 5520 570 {lab=VSS}
+N 5460 540 5480 540 {lab=vbs}
+N 5520 270 5520 390 {lab=OUTN}
+N 5520 390 5520 480 {lab=OUTN}
+N 5520 480 5520 510 {lab=OUTN}
+N 5520 390 5580 390 {lab=OUTN}
+N 4780 310 5020 310 {lab=o1n}
+N 5020 310 5250 310 {lab=o1n}
+N 5250 310 5440 310 {lab=o1n}
+N 5440 240 5440 310 {lab=o1n}
+N 5440 240 5480 240 {lab=o1n}
+N 5250 370 5250 400 {lab=zn}
+N 5250 460 5250 480 {lab=OUTN}
+N 5250 480 5520 480 {lab=OUTN}
+N 5020 370 5020 640 {lab=VSS}
+N 6000 250 6000 270 {lab=OUTP}
+N 6200 250 6200 270 {lab=OUTN}
+N 6400 250 6400 270 {lab=OUTP}
+N 6440 300 6460 300 {lab=RST}
+N 6380 300 6400 300 {lab=VSS}
+N 6600 250 6600 270 {lab=OUTN}
+N 6640 300 6660 300 {lab=RST}
+N 6580 300 6600 300 {lab=VSS}
+N 6800 460 6800 480 {lab=VSS}
+N 6000 330 6000 400 {lab=cmc}
+N 6200 330 6200 400 {lab=cmc}
+N 6400 330 6400 400 {lab=cmc}
+N 6600 330 6600 400 {lab=cmc}
+N 6000 400 6200 400 {lab=cmc}
+N 6200 400 6400 400 {lab=cmc}
+N 6400 400 6600 400 {lab=cmc}
+N 6600 400 6800 400 {lab=cmc}
+N 6800 400 6900 400 {lab=cmc}
+N 6070 780 6150 780 {lab=aap}
+N 6150 780 6230 780 {lab=aap}
+N 6150 780 6150 870 {lab=aap}
+N 6070 1020 6150 1020 {lab=bap}
+N 6150 1020 6230 1020 {lab=bap}
+N 6150 930 6150 1020 {lab=bap}
+N 6040 720 6040 740 {lab=REF1}
+N 6040 780 6040 800 {lab=VSS}
+N 6260 720 6260 740 {lab=CON2}
+N 6260 780 6260 800 {lab=VSS}
+N 6040 960 6040 980 {lab=REF1}
+N 6040 1020 6040 1040 {lab=VSS}
+N 6260 960 6260 980 {lab=CON2}
+N 6260 1020 6260 1040 {lab=VSS}
+N 5990 1020 6010 1020 {lab=vbn}
+N 6290 780 6310 780 {lab=OUTP}
+N 6290 1020 6310 1020 {lab=cmc}
+N 6590 780 6670 780 {lab=aan}
+N 6670 780 6750 780 {lab=aan}
+N 6670 780 6670 870 {lab=aan}
+N 6590 1020 6670 1020 {lab=ban}
+N 6670 1020 6750 1020 {lab=ban}
+N 6670 930 6670 1020 {lab=ban}
+N 6560 720 6560 740 {lab=REF1}
+N 6560 780 6560 800 {lab=VSS}
+N 6780 720 6780 740 {lab=CON2}
+N 6780 780 6780 800 {lab=VSS}
+N 6560 960 6560 980 {lab=REF1}
+N 6560 1020 6560 1040 {lab=VSS}
+N 6780 960 6780 980 {lab=CON2}
+N 6780 1020 6780 1040 {lab=VSS}
+N 6510 780 6530 780 {lab=VCM}
+N 6510 1020 6530 1020 {lab=vbn}
+N 6810 780 6830 780 {lab=OUTN}
+N 6810 1020 6830 1020 {lab=cmc}
+N 7110 780 7190 780 {lab=abp}
+N 7190 780 7270 780 {lab=abp}
+N 7190 780 7190 870 {lab=abp}
+N 7110 1020 7190 1020 {lab=bbp}
+N 7190 1020 7270 1020 {lab=bbp}
+N 7190 930 7190 1020 {lab=bbp}
+N 7080 720 7080 740 {lab=REF2}
+N 7080 780 7080 800 {lab=VSS}
+N 7300 720 7300 740 {lab=CON1}
+N 7300 780 7300 800 {lab=VSS}
+N 7080 960 7080 980 {lab=REF2}
+N 7080 1020 7080 1040 {lab=VSS}
+N 7300 960 7300 980 {lab=CON1}
+N 7300 1020 7300 1040 {lab=VSS}
+N 7030 780 7050 780 {lab=VCM}
+N 7030 1020 7050 1020 {lab=vbn}
+N 7330 780 7350 780 {lab=OUTP}
+N 7330 1020 7350 1020 {lab=cmc}
+N 7630 780 7710 780 {lab=abn}
+N 7710 780 7790 780 {lab=abn}
+N 7710 780 7710 870 {lab=abn}
+N 7630 1020 7710 1020 {lab=bbn}
+N 7710 1020 7790 1020 {lab=bbn}
+N 7710 930 7710 1020 {lab=bbn}
+N 7600 720 7600 740 {lab=REF2}
+N 7600 780 7600 800 {lab=VSS}
+N 7820 720 7820 740 {lab=CON1}
+N 7820 780 7820 800 {lab=VSS}
+N 7600 960 7600 980 {lab=REF2}
+N 7600 1020 7600 1040 {lab=VSS}
+N 7820 960 7820 980 {lab=CON1}
+N 7820 1020 7820 1040 {lab=VSS}
+N 7550 780 7570 780 {lab=VCM}
+N 7550 1020 7570 1020 {lab=vbn}
+N 7850 780 7870 780 {lab=OUTN}
+N 7850 1020 7870 1020 {lab=cmc}
+N 60 20 120 20 {lab=VDD}
+N 120 20 540 20 {lab=VDD}
+N 540 20 960 20 {lab=VDD}
+N 960 20 1380 20 {lab=VDD}
+N 1380 20 1800 20 {lab=VDD}
+N 1800 20 2220 20 {lab=VDD}
+N 2220 20 2880 20 {lab=VDD}
+N 2880 20 3620 20 {lab=VDD}
+N 3620 20 4200 20 {lab=VDD}
+N 4200 20 4780 20 {lab=VDD}
+N 4780 20 5520 20 {lab=VDD}
+N 480 640 540 640 {lab=VSS}
+N 540 640 640 640 {lab=VSS}
+N 640 640 960 640 {lab=VSS}
+N 960 640 1060 640 {lab=VSS}
+N 1060 640 1380 640 {lab=VSS}
+N 1380 640 1800 640 {lab=VSS}
+N 1800 640 2220 640 {lab=VSS}
+N 2220 640 2580 640 {lab=VSS}
+N 2580 640 2880 640 {lab=VSS}
+N 2880 640 3380 640 {lab=VSS}
+N 3380 640 3620 640 {lab=VSS}
+N 3620 640 3800 640 {lab=VSS}
+N 3800 640 4600 640 {lab=VSS}
+N 4600 640 4780 640 {lab=VSS}
+N 4780 640 5020 640 {lab=VSS}
+N 5020 640 5520 640 {lab=VSS}
+N 5970 780 6010 780 {lab=VCM}
+C {lab_pin.sym} 480 100 0 0 {name=l1 lab=IB}
+C {lab_pin.sym} 560 320 0 1 {name=l2 lab=vbn}
+C {lab_pin.sym} 900 100 0 0 {name=l3 lab=IB}
+C {lab_pin.sym} 980 320 0 1 {name=l4 lab=vbs}
+C {lab_pin.sym} 1320 100 0 0 {name=l5 lab=IB}
+C {lab_pin.sym} 1400 320 0 1 {name=l6 lab=vcn}
+C {lab_pin.sym} 1740 540 0 0 {name=l7 lab=vbn}
+C {lab_pin.sym} 1820 320 0 1 {name=l8 lab=vcp}
+C {lab_pin.sym} 2160 540 0 0 {name=l9 lab=vbn}
+C {lab_pin.sym} 2520 540 0 0 {name=l10 lab=cmc}
+C {lab_pin.sym} 2240 320 0 1 {name=l11 lab=vpt}
+C {lab_pin.sym} 4140 100 0 0 {name=l12 lab=IB}
+C {lab_pin.sym} 3560 100 0 0 {name=l13 lab=vpt}
+C {lab_pin.sym} 3560 240 0 0 {name=l14 lab=vcp}
+C {lab_pin.sym} 3640 240 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 3560 380 0 0 {name=l16 lab=vcn}
+C {lab_pin.sym} 3640 380 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 3560 540 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 4840 100 0 1 {name=l19 lab=vpt}
+C {lab_pin.sym} 4840 240 0 1 {name=l20 lab=vcp}
+C {lab_pin.sym} 4760 240 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 4840 380 0 1 {name=l22 lab=vcn}
+C {lab_pin.sym} 4760 380 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 4840 540 0 1 {name=l24 lab=vbn}
+C {lab_pin.sym} 2940 540 0 1 {name=l25 lab=vbs}
+C {lab_pin.sym} 5460 540 0 0 {name=l26 lab=vbs}
+C {lab_pin.sym} 6000 250 1 0 {name=l27 lab=OUTP}
+C {lab_pin.sym} 6200 250 1 0 {name=l28 lab=OUTN}
+C {lab_pin.sym} 6400 250 1 0 {name=l29 lab=OUTP}
+C {lab_pin.sym} 6460 300 0 1 {name=l30 lab=RST}
+C {lab_pin.sym} 6380 300 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 6600 250 1 0 {name=l32 lab=OUTN}
+C {lab_pin.sym} 6660 300 0 1 {name=l33 lab=RST}
+C {lab_pin.sym} 6580 300 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 6800 480 3 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 6900 400 0 1 {name=l36 lab=cmc}
+C {lab_pin.sym} 6040 720 1 0 {name=l37 lab=REF1}
+C {lab_pin.sym} 6040 800 3 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 6260 720 1 0 {name=l39 lab=CON2}
+C {lab_pin.sym} 6260 800 3 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 6040 960 1 0 {name=l41 lab=REF1}
+C {lab_pin.sym} 6040 1040 3 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 6260 960 1 0 {name=l43 lab=CON2}
+C {lab_pin.sym} 6260 1040 3 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 5990 1020 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 6310 780 0 1 {name=l46 lab=OUTP}
+C {lab_pin.sym} 6310 1020 0 1 {name=l47 lab=cmc}
+C {lab_pin.sym} 6560 720 1 0 {name=l48 lab=REF1}
+C {lab_pin.sym} 6560 800 3 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 6780 720 1 0 {name=l50 lab=CON2}
+C {lab_pin.sym} 6780 800 3 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 6560 960 1 0 {name=l52 lab=REF1}
+C {lab_pin.sym} 6560 1040 3 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 6780 960 1 0 {name=l54 lab=CON2}
+C {lab_pin.sym} 6780 1040 3 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 6510 780 0 0 {name=l56 lab=VCM}
+C {lab_pin.sym} 6510 1020 0 0 {name=l57 lab=vbn}
+C {lab_pin.sym} 6830 780 0 1 {name=l58 lab=OUTN}
+C {lab_pin.sym} 6830 1020 0 1 {name=l59 lab=cmc}
+C {lab_pin.sym} 7080 720 1 0 {name=l60 lab=REF2}
+C {lab_pin.sym} 7080 800 3 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 7300 720 1 0 {name=l62 lab=CON1}
+C {lab_pin.sym} 7300 800 3 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 7080 960 1 0 {name=l64 lab=REF2}
+C {lab_pin.sym} 7080 1040 3 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 7300 960 1 0 {name=l66 lab=CON1}
+C {lab_pin.sym} 7300 1040 3 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 7030 780 0 0 {name=l68 lab=VCM}
+C {lab_pin.sym} 7030 1020 0 0 {name=l69 lab=vbn}
+C {lab_pin.sym} 7350 780 0 1 {name=l70 lab=OUTP}
+C {lab_pin.sym} 7350 1020 0 1 {name=l71 lab=cmc}
+C {lab_pin.sym} 7600 720 1 0 {name=l72 lab=REF2}
+C {lab_pin.sym} 7600 800 3 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 7820 720 1 0 {name=l74 lab=CON1}
+C {lab_pin.sym} 7820 800 3 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 7600 960 1 0 {name=l76 lab=REF2}
+C {lab_pin.sym} 7600 1040 3 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 7820 960 1 0 {name=l78 lab=CON1}
+C {lab_pin.sym} 7820 1040 3 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 7550 780 0 0 {name=l80 lab=VCM}
+C {lab_pin.sym} 7550 1020 0 0 {name=l81 lab=vbn}
+C {lab_pin.sym} 7870 780 0 1 {name=l82 lab=OUTN}
+C {lab_pin.sym} 7870 1020 0 1 {name=l83 lab=cmc}
