@@ -113,49 +113,49 @@ N 1020 -380 1020 -370 {lab=c3}
 N 1020 -310 1020 -290 {lab=VSSD}
 N 940 -380 1020 -380 {lab=c3}
 N 1020 -380 1260 -380 {lab=c3}
-N 1420 -380 1420 -370 {lab=c4}
+N 1420 -380 1420 -370 {}
 N 1420 -310 1420 -290 {lab=VSSD}
-N 220 -160 220 -150 {lab=c5}
+N 220 -160 220 -150 {}
 N 220 -90 220 -70 {lab=VSSD}
-N 140 -160 220 -160 {lab=c5}
-N 220 -160 460 -160 {lab=c5}
+N 140 -160 220 -160 {}
+N 220 -160 460 -160 {}
 N 620 -160 620 -150 {lab=c6}
 N 620 -90 620 -70 {lab=VSSD}
 N 540 -160 620 -160 {lab=c6}
 N 620 -160 860 -160 {lab=c6}
 N 940 -160 1260 -160 {lab=c7}
-N 1420 -160 1420 -150 {lab=c8}
+N 1420 -160 1420 -150 {}
 N 1420 -90 1420 -70 {lab=VSSD}
-N 220 60 220 70 {lab=c9}
+N 220 60 220 70 {}
 N 220 130 220 150 {lab=VSSD}
-N 140 60 220 60 {lab=c9}
-N 220 60 460 60 {lab=c9}
-N 620 60 620 70 {lab=c10}
+N 140 60 220 60 {}
+N 220 60 460 60 {}
+N 620 60 620 70 {}
 N 620 130 620 150 {lab=VSSD}
-N 540 60 620 60 {lab=c10}
-N 620 60 860 60 {lab=c10}
+N 540 60 620 60 {}
+N 620 60 860 60 {}
 N 1020 60 1020 70 {lab=c11}
 N 1020 130 1020 150 {lab=VSSD}
-N 1340 -380 1420 -380 {lab=c4}
-N 1420 -380 1500 -380 {lab=c4}
-N 1500 -380 1500 -270 {lab=c4}
-N 20 -270 1500 -270 {lab=c4}
-N 20 -270 20 -160 {lab=c4}
-N 20 -160 60 -160 {lab=c4}
-N 1340 -160 1420 -160 {lab=c8}
-N 1420 -160 1500 -160 {lab=c8}
-N 1500 -160 1500 -50 {lab=c8}
-N 20 -50 1500 -50 {lab=c8}
-N 20 -50 20 60 {lab=c8}
-N 20 60 60 60 {lab=c8}
+N 1340 -380 1420 -380 {}
+N 1420 -380 1500 -380 {}
+N 1500 -380 1500 -270 {}
+N 20 -270 1500 -270 {}
+N 20 -270 20 -160 {}
+N 20 -160 60 -160 {}
+N 1340 -160 1420 -160 {}
+N 1420 -160 1500 -160 {}
+N 1500 -160 1500 -50 {}
+N 20 -50 1500 -50 {}
+N 20 -50 20 60 {}
+N 20 60 60 60 {}
 N 0 -380 60 -380 {lab=CLK}
 N 940 60 1020 60 {lab=c11}
 N 1020 60 1100 60 {lab=c11}
 N 1920 -420 1940 -420 {lab=CLK}
 N 1920 -380 1940 -380 {lab=c6}
-N 2060 -400 2120 -400 {lab=n2e}
-N 2120 -400 2260 -400 {lab=n2e}
-N 2120 -400 2120 -390 {lab=n2e}
+N 2060 -400 2120 -400 {}
+N 2120 -400 2260 -400 {}
+N 2120 -400 2120 -390 {}
 N 2120 -330 2120 -310 {lab=VSSD}
 N 2340 -400 2450 -400 {lab=PH2E}
 N 2450 -400 2610 -400 {lab=PH2E}
@@ -170,9 +170,9 @@ N 2120 -150 2120 -130 {lab=VSSD}
 N 2340 -220 2400 -220 {lab=PH2}
 N 1920 60 1940 60 {lab=c1}
 N 1920 100 1940 100 {lab=c7}
-N 2060 80 2120 80 {lab=n1e}
-N 2120 80 2260 80 {lab=n1e}
-N 2120 80 2120 90 {lab=n1e}
+N 2060 80 2120 80 {}
+N 2120 80 2260 80 {}
+N 2120 80 2120 90 {}
 N 2120 150 2120 170 {lab=VSSD}
 N 2340 80 2400 80 {lab=PH1E}
 N 1920 240 1940 240 {lab=c3}
@@ -184,9 +184,9 @@ N 2120 330 2120 350 {lab=VSSD}
 N 2340 260 2400 260 {lab=PH1}
 N 1920 420 1940 420 {lab=c3}
 N 1920 460 1940 460 {lab=c11}
-N 2060 440 2120 440 {lab=n1d}
-N 2120 440 2260 440 {lab=n1d}
-N 2120 440 2120 450 {lab=n1d}
+N 2060 440 2120 440 {}
+N 2120 440 2260 440 {}
+N 2120 440 2120 450 {}
 N 2120 510 2120 530 {lab=VSSD}
 N 2340 440 2400 440 {lab=PH1D}
 N 40 530 60 530 {lab=CLK}

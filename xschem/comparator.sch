@@ -179,16 +179,16 @@ N -340 60 -320 60 {lab=CLKB}
 N 280 -20 280 30 {lab=VDD}
 N 280 30 280 60 {lab=VDD}
 N 320 60 340 60 {lab=CLKB}
-N -280 90 -280 130 {lab=S1}
-N -430 130 -280 130 {lab=S1}
-N -280 130 -130 130 {lab=S1}
-N -430 130 -430 170 {lab=S1}
-N -130 130 -130 170 {lab=S1}
-N 280 90 280 130 {lab=S2}
-N 130 130 280 130 {lab=S2}
-N 280 130 430 130 {lab=S2}
-N 430 130 430 170 {lab=S2}
-N 130 130 130 170 {lab=S2}
+N -280 90 -280 130 {}
+N -430 130 -280 130 {}
+N -280 130 -130 130 {}
+N -430 130 -430 170 {}
+N -130 130 -130 170 {}
+N 280 90 280 130 {}
+N 130 130 280 130 {}
+N 280 130 430 130 {}
+N 430 130 430 170 {}
+N 130 130 130 170 {}
 N -510 200 -470 200 {lab=INP}
 N -210 200 -170 200 {lab=REFP}
 N 170 200 210 200 {lab=REFN}
@@ -279,8 +279,8 @@ N 550 -200 570 -200 {lab=CLKB}
 N 470 -200 490 -200 {lab=VDD}
 N 840 200 860 200 {lab=OX}
 N 840 400 860 400 {lab=OY}
-N 940 200 1040 200 {lab=XB}
-N 940 400 1040 400 {lab=YB}
+N 940 200 1040 200 {}
+N 940 400 1040 400 {}
 N 1160 420 1200 420 {lab=Q}
 N 1200 320 1200 420 {lab=Q}
 N 1000 320 1200 320 {lab=Q}

@@ -70,34 +70,34 @@ C {sg13g2_pr/cap_cpara.sym} 1130 580 0 0 {name=COn model=cparasitic C=30f spicep
 N -200 -360 -200 -340 {lab=PH2}
 N -200 -300 -200 -280 {lab=VSS}
 N -290 -300 -230 -300 {lab=INP}
-N -170 -300 -50 -300 {lab=iap}
-N -50 -300 70 -300 {lab=iap}
-N -50 -300 -50 -250 {lab=iap}
+N -170 -300 -50 -300 {}
+N -50 -300 70 -300 {}
+N -50 -300 -50 -250 {}
 N -110 -220 -90 -220 {lab=PH1D}
 N -50 -220 -30 -220 {lab=VSS}
 N -50 -190 -50 -170 {lab=VCMI}
 N 400 -360 400 -340 {lab=PH1D}
 N 400 -300 400 -280 {lab=VSS}
-N 130 -300 250 -300 {lab=ibp}
-N 250 -300 370 -300 {lab=ibp}
-N 250 -300 250 -250 {lab=ibp}
+N 130 -300 250 -300 {}
+N 250 -300 370 -300 {}
+N 250 -300 250 -250 {}
 N 190 -220 210 -220 {lab=PH2E}
 N 250 -220 270 -220 {lab=VSS}
 N 250 -190 250 -170 {lab=VCMI}
 N -200 -100 -200 -80 {lab=PH2}
 N -200 -40 -200 -20 {lab=VSS}
 N -290 -40 -230 -40 {lab=X2P}
-N -170 -40 -50 -40 {lab=gap}
-N -50 -40 70 -40 {lab=gap}
-N -50 -40 -50 10 {lab=gap}
+N -170 -40 -50 -40 {}
+N -50 -40 70 -40 {}
+N -50 -40 -50 10 {}
 N -110 40 -90 40 {lab=PH1D}
 N -50 40 -30 40 {lab=VSS}
 N -50 70 -50 90 {lab=VCM}
 N 400 -100 400 -80 {lab=PH1D}
 N 400 -40 400 -20 {lab=VSS}
-N 130 -40 250 -40 {lab=gbp}
-N 250 -40 370 -40 {lab=gbp}
-N 250 -40 250 10 {lab=gbp}
+N 130 -40 250 -40 {}
+N 250 -40 370 -40 {}
+N 250 -40 250 10 {}
 N 190 40 210 40 {lab=PH2E}
 N 250 40 270 40 {lab=VSS}
 N 250 70 250 90 {lab=VCMI}
@@ -130,34 +130,34 @@ N 750 -300 750 -260 {lab=SUMN}
 N -200 440 -200 460 {lab=PH2}
 N -200 500 -200 520 {lab=VSS}
 N -290 500 -230 500 {lab=INN}
-N -170 500 -50 500 {lab=ian}
-N -50 500 70 500 {lab=ian}
-N -50 500 -50 550 {lab=ian}
+N -170 500 -50 500 {}
+N -50 500 70 500 {}
+N -50 500 -50 550 {}
 N -110 580 -90 580 {lab=PH1D}
 N -50 580 -30 580 {lab=VSS}
 N -50 610 -50 630 {lab=VCMI}
 N 400 440 400 460 {lab=PH1D}
 N 400 500 400 520 {lab=VSS}
-N 130 500 250 500 {lab=ibn}
-N 250 500 370 500 {lab=ibn}
-N 250 500 250 550 {lab=ibn}
+N 130 500 250 500 {}
+N 250 500 370 500 {}
+N 250 500 250 550 {}
 N 190 580 210 580 {lab=PH2E}
 N 250 580 270 580 {lab=VSS}
 N 250 610 250 630 {lab=VCMI}
 N -200 700 -200 720 {lab=PH2}
 N -200 760 -200 780 {lab=VSS}
 N -290 760 -230 760 {lab=X2N}
-N -170 760 -50 760 {lab=gan}
-N -50 760 70 760 {lab=gan}
-N -50 760 -50 810 {lab=gan}
+N -170 760 -50 760 {}
+N -50 760 70 760 {}
+N -50 760 -50 810 {}
 N -110 840 -90 840 {lab=PH1D}
 N -50 840 -30 840 {lab=VSS}
 N -50 870 -50 890 {lab=VCM}
 N 400 700 400 720 {lab=PH1D}
 N 400 760 400 780 {lab=VSS}
-N 130 760 250 760 {lab=gbn}
-N 250 760 370 760 {lab=gbn}
-N 250 760 250 810 {lab=gbn}
+N 130 760 250 760 {}
+N 250 760 370 760 {}
+N 250 760 250 810 {}
 N 190 840 210 840 {lab=PH2E}
 N 250 840 270 840 {lab=VSS}
 N 250 870 250 890 {lab=VCMI}

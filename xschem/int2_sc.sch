@@ -51,17 +51,17 @@ C {sg13g2_pr/cap_cpara.sym} 1130 380 0 0 {name=COn model=cparasitic C=30f spicep
 N -200 -360 -200 -340 {lab=PH1}
 N -200 -300 -200 -280 {lab=VSS}
 N -290 -300 -230 -300 {lab=X1P}
-N -170 -300 -50 -300 {lab=sap}
-N -50 -300 70 -300 {lab=sap}
-N -50 -300 -50 -250 {lab=sap}
+N -170 -300 -50 -300 {}
+N -50 -300 70 -300 {}
+N -50 -300 -50 -250 {}
 N -110 -220 -90 -220 {lab=PH2}
 N -50 -220 -30 -220 {lab=VSS}
 N -50 -190 -50 -170 {lab=VCM}
 N 400 -360 400 -340 {lab=PH2}
 N 400 -300 400 -280 {lab=VSS}
-N 130 -300 250 -300 {lab=sbp}
-N 250 -300 370 -300 {lab=sbp}
-N 250 -300 250 -250 {lab=sbp}
+N 130 -300 250 -300 {}
+N 250 -300 370 -300 {}
+N 250 -300 250 -250 {}
 N 190 -220 210 -220 {lab=PH1E}
 N 250 -220 270 -220 {lab=VSS}
 N 250 -190 250 -170 {lab=VCMI}
@@ -93,17 +93,17 @@ N 750 -300 750 -260 {lab=SUMN}
 N -200 240 -200 260 {lab=PH1}
 N -200 300 -200 320 {lab=VSS}
 N -290 300 -230 300 {lab=X1N}
-N -170 300 -50 300 {lab=san}
-N -50 300 70 300 {lab=san}
-N -50 300 -50 350 {lab=san}
+N -170 300 -50 300 {}
+N -50 300 70 300 {}
+N -50 300 -50 350 {}
 N -110 380 -90 380 {lab=PH2}
 N -50 380 -30 380 {lab=VSS}
 N -50 410 -50 430 {lab=VCM}
 N 400 240 400 260 {lab=PH2}
 N 400 300 400 320 {lab=VSS}
-N 130 300 250 300 {lab=sbn}
-N 250 300 370 300 {lab=sbn}
-N 250 300 250 350 {lab=sbn}
+N 130 300 250 300 {}
+N 250 300 370 300 {}
+N 250 300 250 350 {}
 N 190 380 210 380 {lab=PH1E}
 N 250 380 270 380 {lab=VSS}
 N 250 410 250 430 {lab=VCMI}

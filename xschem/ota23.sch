@@ -12,21 +12,21 @@ T {ota23   integrators 2 and 3, integrate in phase 2} 0 -260 0 0 0.6 0.6 {}
 T {bias} 40 -120 0 0 0.4 0.4 {}
 T {first stage, folded cascode} 3500 -120 0 0 0.4 0.4 {}
 T {second stage} 3100 -120 0 0 0.4 0.4 {}
-T {switched-capacitor CMFB} 5900 -120 0 0 0.4 0.4 {}
-T {CMFB phases from clockgen, at VDDD levels} 5900 -80 0 0 0.2 0.2 {}
+T {switched-capacitor CMFB} 2660 780 0 0 0.4 0.4 {}
+T {CMFB phases from clockgen, at VDDD levels} 2660 830 0 0 0.2 0.2 {}
 C {iopin.sym} 60 20 0 0 {name=p0 lab=VDD}
 C {iopin.sym} 480 640 0 0 {name=p1 lab=VSS}
 C {ipin.sym} 3920 240 0 0 {name=p2 lab=INP}
 C {ipin.sym} 4480 240 2 0 {name=p3 lab=INN}
 C {opin.sym} 2820 390 2 0 {name=p4 lab=OUTP}
 C {opin.sym} 5580 390 0 0 {name=p5 lab=OUTN}
-C {ipin.sym} 5970 780 0 0 {name=p6 lab=VCM}
+C {ipin.sym} 4020 1030 0 0 {name=p6 lab=VCM}
 C {iopin.sym} 40 100 0 0 {name=p7 lab=IB}
-C {ipin.sym} 5960 -40 0 0 {name=p8 lab=CON1}
-C {ipin.sym} 5960 -10 0 0 {name=p9 lab=CON2}
-C {ipin.sym} 5960 20 0 0 {name=p11 lab=REF1}
-C {ipin.sym} 5960 50 0 0 {name=p12 lab=REF2}
-C {ipin.sym} 5960 80 0 0 {name=p10 lab=RST}
+C {ipin.sym} 2700 900 0 0 {name=p8 lab=CON1}
+C {ipin.sym} 2700 930 0 0 {name=p9 lab=CON2}
+C {ipin.sym} 2700 960 0 0 {name=p11 lab=REF1}
+C {ipin.sym} 2700 990 0 0 {name=p12 lab=REF2}
+C {ipin.sym} 2700 1020 0 0 {name=p10 lab=RST}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MREF l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {IB diode, L 1 matches every PMOS mirror} 130 138 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MBN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -101,41 +101,41 @@ C {sg13g2_pr/cap_cpara.sym} 3800 490 0 0 {name=CW3 model=cparasitic C=20f spicep
 T {wire load on fp} 3820 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4600 490 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 T {wire load on fn} 4620 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6800 430 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-T {wire load on cmc} 6820 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6000 300 0 0 {name=CSP model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
-T {60 fF sense capacitor} 6020 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6200 300 0 0 {name=CSN model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
-T {as CSP} 6220 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6420 300 2 0 {name=MRP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset ties cmc to the output CM, loop stays closed} 6450 338 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6620 300 2 0 {name=MRN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MRP} 6650 338 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6150 900 0 0 {name=CAP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-T {20 fF, 0.3 of the sense capacitor} 6170 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6040 760 1 0 {name=MVAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 0.3 for overdrive at ss -40 C} 5980 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6040 1000 1 0 {name=MBAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 0.3 for overdrive at ss -40 C} 5980 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 3 1 {name=MOAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 0.3 for overdrive at ss -40 C} 5980 672 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6260 1000 3 1 {name=MCAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 0.3 for overdrive at ss -40 C} 5980 1122 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6670 900 0 0 {name=CAN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6560 760 1 0 {name=MVAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6560 1000 1 0 {name=MBAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6780 760 3 1 {name=MOAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6780 1000 3 1 {name=MCAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7190 900 0 0 {name=CBP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7080 760 1 0 {name=MVBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7080 1000 1 0 {name=MBBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7300 760 3 1 {name=MOBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7300 1000 3 1 {name=MCBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7710 900 0 0 {name=CBN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 760 1 0 {name=MVBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 1000 1 0 {name=MBBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7820 760 3 1 {name=MOBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7820 1000 3 1 {name=MCBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3700 1130 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+T {wire load on cmc} 3720 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 1000 0 0 {name=CSP model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
+T {60 fF sense capacitor} 2920 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 1000 0 0 {name=CSN model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
+T {as CSP} 3120 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1000 2 0 {name=MRP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset ties cmc to the output CM, loop stays closed} 3350 1038 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 1000 2 0 {name=MRN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MRP} 3550 1038 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 1150 0 0 {name=CAP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+T {20 fF, 0.3 of the sense capacitor} 4220 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4090 1010 1 0 {name=MVAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 4030 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4090 1250 1 0 {name=MBAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 4030 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4310 1010 3 1 {name=MOAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 4030 922 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4310 1250 3 1 {name=MCAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.3 for overdrive at ss -40 C} 4030 1372 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4720 1150 0 0 {name=CAN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4610 1010 1 0 {name=MVAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4610 1250 1 0 {name=MBAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4830 1010 3 1 {name=MOAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4830 1250 3 1 {name=MCAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5240 1150 0 0 {name=CBP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5130 1010 1 0 {name=MVBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5130 1250 1 0 {name=MBBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5350 1010 3 1 {name=MOBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5350 1250 3 1 {name=MCBP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5760 1150 0 0 {name=CBN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5650 1010 1 0 {name=MVBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5650 1250 1 0 {name=MBBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5870 1010 3 1 {name=MOBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5870 1250 3 1 {name=MCBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 20 120 70 {lab=VDD}
 N 120 70 120 100 {lab=VDD}
 N 80 100 80 130 {lab=IB}
@@ -206,13 +206,13 @@ N 1060 430 1060 640 {lab=VSS}
 N 4200 20 4200 70 {lab=VDD}
 N 4200 70 4200 100 {lab=VDD}
 N 4140 100 4160 100 {lab=IB}
-N 4200 130 4200 170 {lab=tail}
-N 4000 170 4200 170 {lab=tail}
-N 4200 170 4400 170 {lab=tail}
-N 4000 170 4000 210 {lab=tail}
-N 4400 170 4400 210 {lab=tail}
-N 4000 210 4000 240 {lab=tail}
-N 4400 210 4400 240 {lab=tail}
+N 4200 130 4200 170 {}
+N 4000 170 4200 170 {}
+N 4200 170 4400 170 {}
+N 4000 170 4000 210 {}
+N 4400 170 4400 210 {}
+N 4000 210 4000 240 {}
+N 4400 210 4400 240 {}
 N 3920 240 3960 240 {lab=INP}
 N 4440 240 4480 240 {lab=INN}
 N 3620 20 3620 70 {lab=VDD}
@@ -225,7 +225,7 @@ N 3620 380 3640 380 {lab=VSS}
 N 3620 570 3620 640 {lab=VSS}
 N 3620 540 3620 570 {lab=VSS}
 N 3560 540 3580 540 {lab=vbn}
-N 3620 130 3620 210 {lab=xp}
+N 3620 130 3620 210 {}
 N 3620 270 3620 310 {lab=o1p}
 N 3620 310 3620 350 {lab=o1p}
 N 3620 410 3620 460 {lab=fp}
@@ -244,7 +244,7 @@ N 4760 380 4780 380 {lab=VSS}
 N 4780 570 4780 640 {lab=VSS}
 N 4780 540 4780 570 {lab=VSS}
 N 4820 540 4840 540 {lab=vbn}
-N 4780 130 4780 210 {lab=xn}
+N 4780 130 4780 210 {}
 N 4780 270 4780 310 {lab=o1n}
 N 4780 310 4780 350 {lab=o1n}
 N 4780 410 4780 460 {lab=fn}
@@ -267,7 +267,7 @@ N 3150 310 3380 310 {lab=o1p}
 N 3380 310 3620 310 {lab=o1p}
 N 2960 240 2960 310 {lab=o1p}
 N 2920 240 2960 240 {lab=o1p}
-N 3150 370 3150 400 {lab=zp}
+N 3150 370 3150 400 {}
 N 3150 460 3150 480 {lab=OUTP}
 N 2880 480 3150 480 {lab=OUTP}
 N 3380 370 3380 640 {lab=VSS}
@@ -285,99 +285,99 @@ N 5020 310 5250 310 {lab=o1n}
 N 5250 310 5440 310 {lab=o1n}
 N 5440 240 5440 310 {lab=o1n}
 N 5440 240 5480 240 {lab=o1n}
-N 5250 370 5250 400 {lab=zn}
+N 5250 370 5250 400 {}
 N 5250 460 5250 480 {lab=OUTN}
 N 5250 480 5520 480 {lab=OUTN}
 N 5020 370 5020 640 {lab=VSS}
-N 6000 250 6000 270 {lab=OUTP}
-N 6200 250 6200 270 {lab=OUTN}
-N 6400 250 6400 270 {lab=OUTP}
-N 6440 300 6460 300 {lab=RST}
-N 6380 300 6400 300 {lab=VSS}
-N 6600 250 6600 270 {lab=OUTN}
-N 6640 300 6660 300 {lab=RST}
-N 6580 300 6600 300 {lab=VSS}
-N 6800 460 6800 480 {lab=VSS}
-N 6000 330 6000 400 {lab=cmc}
-N 6200 330 6200 400 {lab=cmc}
-N 6400 330 6400 400 {lab=cmc}
-N 6600 330 6600 400 {lab=cmc}
-N 6000 400 6200 400 {lab=cmc}
-N 6200 400 6400 400 {lab=cmc}
-N 6400 400 6600 400 {lab=cmc}
-N 6600 400 6800 400 {lab=cmc}
-N 6800 400 6900 400 {lab=cmc}
-N 6070 780 6150 780 {lab=aap}
-N 6150 780 6230 780 {lab=aap}
-N 6150 780 6150 870 {lab=aap}
-N 6070 1020 6150 1020 {lab=bap}
-N 6150 1020 6230 1020 {lab=bap}
-N 6150 930 6150 1020 {lab=bap}
-N 6040 720 6040 740 {lab=REF1}
-N 6040 780 6040 800 {lab=VSS}
-N 6260 720 6260 740 {lab=CON2}
-N 6260 780 6260 800 {lab=VSS}
-N 6040 960 6040 980 {lab=REF1}
-N 6040 1020 6040 1040 {lab=VSS}
-N 6260 960 6260 980 {lab=CON2}
-N 6260 1020 6260 1040 {lab=VSS}
-N 5990 1020 6010 1020 {lab=vbn}
-N 6290 780 6310 780 {lab=OUTP}
-N 6290 1020 6310 1020 {lab=cmc}
-N 6590 780 6670 780 {lab=aan}
-N 6670 780 6750 780 {lab=aan}
-N 6670 780 6670 870 {lab=aan}
-N 6590 1020 6670 1020 {lab=ban}
-N 6670 1020 6750 1020 {lab=ban}
-N 6670 930 6670 1020 {lab=ban}
-N 6560 720 6560 740 {lab=REF1}
-N 6560 780 6560 800 {lab=VSS}
-N 6780 720 6780 740 {lab=CON2}
-N 6780 780 6780 800 {lab=VSS}
-N 6560 960 6560 980 {lab=REF1}
-N 6560 1020 6560 1040 {lab=VSS}
-N 6780 960 6780 980 {lab=CON2}
-N 6780 1020 6780 1040 {lab=VSS}
-N 6510 780 6530 780 {lab=VCM}
-N 6510 1020 6530 1020 {lab=vbn}
-N 6810 780 6830 780 {lab=OUTN}
-N 6810 1020 6830 1020 {lab=cmc}
-N 7110 780 7190 780 {lab=abp}
-N 7190 780 7270 780 {lab=abp}
-N 7190 780 7190 870 {lab=abp}
-N 7110 1020 7190 1020 {lab=bbp}
-N 7190 1020 7270 1020 {lab=bbp}
-N 7190 930 7190 1020 {lab=bbp}
-N 7080 720 7080 740 {lab=REF2}
-N 7080 780 7080 800 {lab=VSS}
-N 7300 720 7300 740 {lab=CON1}
-N 7300 780 7300 800 {lab=VSS}
-N 7080 960 7080 980 {lab=REF2}
-N 7080 1020 7080 1040 {lab=VSS}
-N 7300 960 7300 980 {lab=CON1}
-N 7300 1020 7300 1040 {lab=VSS}
-N 7030 780 7050 780 {lab=VCM}
-N 7030 1020 7050 1020 {lab=vbn}
-N 7330 780 7350 780 {lab=OUTP}
-N 7330 1020 7350 1020 {lab=cmc}
-N 7630 780 7710 780 {lab=abn}
-N 7710 780 7790 780 {lab=abn}
-N 7710 780 7710 870 {lab=abn}
-N 7630 1020 7710 1020 {lab=bbn}
-N 7710 1020 7790 1020 {lab=bbn}
-N 7710 930 7710 1020 {lab=bbn}
-N 7600 720 7600 740 {lab=REF2}
-N 7600 780 7600 800 {lab=VSS}
-N 7820 720 7820 740 {lab=CON1}
-N 7820 780 7820 800 {lab=VSS}
-N 7600 960 7600 980 {lab=REF2}
-N 7600 1020 7600 1040 {lab=VSS}
-N 7820 960 7820 980 {lab=CON1}
-N 7820 1020 7820 1040 {lab=VSS}
-N 7550 780 7570 780 {lab=VCM}
-N 7550 1020 7570 1020 {lab=vbn}
-N 7850 780 7870 780 {lab=OUTN}
-N 7850 1020 7870 1020 {lab=cmc}
+N 2900 950 2900 970 {lab=OUTP}
+N 3100 950 3100 970 {lab=OUTN}
+N 3300 950 3300 970 {lab=OUTP}
+N 3340 1000 3360 1000 {lab=RST}
+N 3280 1000 3300 1000 {lab=VSS}
+N 3500 950 3500 970 {lab=OUTN}
+N 3540 1000 3560 1000 {lab=RST}
+N 3480 1000 3500 1000 {lab=VSS}
+N 3700 1160 3700 1180 {lab=VSS}
+N 2900 1030 2900 1100 {lab=cmc}
+N 3100 1030 3100 1100 {lab=cmc}
+N 3300 1030 3300 1100 {lab=cmc}
+N 3500 1030 3500 1100 {lab=cmc}
+N 2900 1100 3100 1100 {lab=cmc}
+N 3100 1100 3300 1100 {lab=cmc}
+N 3300 1100 3500 1100 {lab=cmc}
+N 3500 1100 3700 1100 {lab=cmc}
+N 3700 1100 3800 1100 {lab=cmc}
+N 4120 1030 4200 1030 {}
+N 4200 1030 4280 1030 {}
+N 4200 1030 4200 1120 {}
+N 4120 1270 4200 1270 {}
+N 4200 1270 4280 1270 {}
+N 4200 1180 4200 1270 {}
+N 4090 970 4090 990 {lab=REF1}
+N 4090 1030 4090 1050 {lab=VSS}
+N 4310 970 4310 990 {lab=CON2}
+N 4310 1030 4310 1050 {lab=VSS}
+N 4090 1210 4090 1230 {lab=REF1}
+N 4090 1270 4090 1290 {lab=VSS}
+N 4310 1210 4310 1230 {lab=CON2}
+N 4310 1270 4310 1290 {lab=VSS}
+N 4040 1270 4060 1270 {lab=vbn}
+N 4340 1030 4360 1030 {lab=OUTP}
+N 4340 1270 4360 1270 {lab=cmc}
+N 4640 1030 4720 1030 {}
+N 4720 1030 4800 1030 {}
+N 4720 1030 4720 1120 {}
+N 4640 1270 4720 1270 {}
+N 4720 1270 4800 1270 {}
+N 4720 1180 4720 1270 {}
+N 4610 970 4610 990 {lab=REF1}
+N 4610 1030 4610 1050 {lab=VSS}
+N 4830 970 4830 990 {lab=CON2}
+N 4830 1030 4830 1050 {lab=VSS}
+N 4610 1210 4610 1230 {lab=REF1}
+N 4610 1270 4610 1290 {lab=VSS}
+N 4830 1210 4830 1230 {lab=CON2}
+N 4830 1270 4830 1290 {lab=VSS}
+N 4560 1030 4580 1030 {lab=VCM}
+N 4560 1270 4580 1270 {lab=vbn}
+N 4860 1030 4880 1030 {lab=OUTN}
+N 4860 1270 4880 1270 {lab=cmc}
+N 5160 1030 5240 1030 {}
+N 5240 1030 5320 1030 {}
+N 5240 1030 5240 1120 {}
+N 5160 1270 5240 1270 {}
+N 5240 1270 5320 1270 {}
+N 5240 1180 5240 1270 {}
+N 5130 970 5130 990 {lab=REF2}
+N 5130 1030 5130 1050 {lab=VSS}
+N 5350 970 5350 990 {lab=CON1}
+N 5350 1030 5350 1050 {lab=VSS}
+N 5130 1210 5130 1230 {lab=REF2}
+N 5130 1270 5130 1290 {lab=VSS}
+N 5350 1210 5350 1230 {lab=CON1}
+N 5350 1270 5350 1290 {lab=VSS}
+N 5080 1030 5100 1030 {lab=VCM}
+N 5080 1270 5100 1270 {lab=vbn}
+N 5380 1030 5400 1030 {lab=OUTP}
+N 5380 1270 5400 1270 {lab=cmc}
+N 5680 1030 5760 1030 {}
+N 5760 1030 5840 1030 {}
+N 5760 1030 5760 1120 {}
+N 5680 1270 5760 1270 {}
+N 5760 1270 5840 1270 {}
+N 5760 1180 5760 1270 {}
+N 5650 970 5650 990 {lab=REF2}
+N 5650 1030 5650 1050 {lab=VSS}
+N 5870 970 5870 990 {lab=CON1}
+N 5870 1030 5870 1050 {lab=VSS}
+N 5650 1210 5650 1230 {lab=REF2}
+N 5650 1270 5650 1290 {lab=VSS}
+N 5870 1210 5870 1230 {lab=CON1}
+N 5870 1270 5870 1290 {lab=VSS}
+N 5600 1030 5620 1030 {lab=VCM}
+N 5600 1270 5620 1270 {lab=vbn}
+N 5900 1030 5920 1030 {lab=OUTN}
+N 5900 1270 5920 1270 {lab=cmc}
 N 60 20 120 20 {lab=VDD}
 N 120 20 540 20 {lab=VDD}
 N 540 20 960 20 {lab=VDD}
@@ -405,7 +405,7 @@ N 3800 640 4600 640 {lab=VSS}
 N 4600 640 4780 640 {lab=VSS}
 N 4780 640 5020 640 {lab=VSS}
 N 5020 640 5520 640 {lab=VSS}
-N 5970 780 6010 780 {lab=VCM}
+N 4020 1030 4060 1030 {lab=VCM}
 C {lab_pin.sym} 480 100 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 560 320 0 1 {name=l2 lab=vbn}
 C {lab_pin.sym} 900 100 0 0 {name=l3 lab=IB}
@@ -432,60 +432,64 @@ C {lab_pin.sym} 4760 380 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 4840 540 0 1 {name=l24 lab=vbn}
 C {lab_pin.sym} 2940 540 0 1 {name=l25 lab=vbs}
 C {lab_pin.sym} 5460 540 0 0 {name=l26 lab=vbs}
-C {lab_pin.sym} 6000 250 1 0 {name=l27 lab=OUTP}
-C {lab_pin.sym} 6200 250 1 0 {name=l28 lab=OUTN}
-C {lab_pin.sym} 6400 250 1 0 {name=l29 lab=OUTP}
-C {lab_pin.sym} 6460 300 0 1 {name=l30 lab=RST}
-C {lab_pin.sym} 6380 300 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 6600 250 1 0 {name=l32 lab=OUTN}
-C {lab_pin.sym} 6660 300 0 1 {name=l33 lab=RST}
-C {lab_pin.sym} 6580 300 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 6800 480 3 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 6900 400 0 1 {name=l36 lab=cmc}
-C {lab_pin.sym} 6040 720 1 0 {name=l37 lab=REF1}
-C {lab_pin.sym} 6040 800 3 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 6260 720 1 0 {name=l39 lab=CON2}
-C {lab_pin.sym} 6260 800 3 0 {name=l40 lab=VSS}
-C {lab_pin.sym} 6040 960 1 0 {name=l41 lab=REF1}
-C {lab_pin.sym} 6040 1040 3 0 {name=l42 lab=VSS}
-C {lab_pin.sym} 6260 960 1 0 {name=l43 lab=CON2}
-C {lab_pin.sym} 6260 1040 3 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 5990 1020 0 0 {name=l45 lab=vbn}
-C {lab_pin.sym} 6310 780 0 1 {name=l46 lab=OUTP}
-C {lab_pin.sym} 6310 1020 0 1 {name=l47 lab=cmc}
-C {lab_pin.sym} 6560 720 1 0 {name=l48 lab=REF1}
-C {lab_pin.sym} 6560 800 3 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 6780 720 1 0 {name=l50 lab=CON2}
-C {lab_pin.sym} 6780 800 3 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 6560 960 1 0 {name=l52 lab=REF1}
-C {lab_pin.sym} 6560 1040 3 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 6780 960 1 0 {name=l54 lab=CON2}
-C {lab_pin.sym} 6780 1040 3 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 6510 780 0 0 {name=l56 lab=VCM}
-C {lab_pin.sym} 6510 1020 0 0 {name=l57 lab=vbn}
-C {lab_pin.sym} 6830 780 0 1 {name=l58 lab=OUTN}
-C {lab_pin.sym} 6830 1020 0 1 {name=l59 lab=cmc}
-C {lab_pin.sym} 7080 720 1 0 {name=l60 lab=REF2}
-C {lab_pin.sym} 7080 800 3 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 7300 720 1 0 {name=l62 lab=CON1}
-C {lab_pin.sym} 7300 800 3 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 7080 960 1 0 {name=l64 lab=REF2}
-C {lab_pin.sym} 7080 1040 3 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 7300 960 1 0 {name=l66 lab=CON1}
-C {lab_pin.sym} 7300 1040 3 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 7030 780 0 0 {name=l68 lab=VCM}
-C {lab_pin.sym} 7030 1020 0 0 {name=l69 lab=vbn}
-C {lab_pin.sym} 7350 780 0 1 {name=l70 lab=OUTP}
-C {lab_pin.sym} 7350 1020 0 1 {name=l71 lab=cmc}
-C {lab_pin.sym} 7600 720 1 0 {name=l72 lab=REF2}
-C {lab_pin.sym} 7600 800 3 0 {name=l73 lab=VSS}
-C {lab_pin.sym} 7820 720 1 0 {name=l74 lab=CON1}
-C {lab_pin.sym} 7820 800 3 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 7600 960 1 0 {name=l76 lab=REF2}
-C {lab_pin.sym} 7600 1040 3 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 7820 960 1 0 {name=l78 lab=CON1}
-C {lab_pin.sym} 7820 1040 3 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 7550 780 0 0 {name=l80 lab=VCM}
-C {lab_pin.sym} 7550 1020 0 0 {name=l81 lab=vbn}
-C {lab_pin.sym} 7870 780 0 1 {name=l82 lab=OUTN}
-C {lab_pin.sym} 7870 1020 0 1 {name=l83 lab=cmc}
+C {lab_pin.sym} 3520 310 1 0 {name=l27 lab=o1p}
+C {lab_pin.sym} 4880 310 1 0 {name=l28 lab=o1n}
+C {lab_pin.sym} 3900 460 1 0 {name=l29 lab=fp}
+C {lab_pin.sym} 4500 460 1 0 {name=l30 lab=fn}
+C {lab_pin.sym} 2900 950 1 0 {name=l31 lab=OUTP}
+C {lab_pin.sym} 3100 950 1 0 {name=l32 lab=OUTN}
+C {lab_pin.sym} 3300 950 1 0 {name=l33 lab=OUTP}
+C {lab_pin.sym} 3360 1000 0 1 {name=l34 lab=RST}
+C {lab_pin.sym} 3280 1000 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 3500 950 1 0 {name=l36 lab=OUTN}
+C {lab_pin.sym} 3560 1000 0 1 {name=l37 lab=RST}
+C {lab_pin.sym} 3480 1000 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 3700 1180 3 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 3800 1100 0 1 {name=l40 lab=cmc}
+C {lab_pin.sym} 4090 970 1 0 {name=l41 lab=REF1}
+C {lab_pin.sym} 4090 1050 3 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 4310 970 1 0 {name=l43 lab=CON2}
+C {lab_pin.sym} 4310 1050 3 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 4090 1210 1 0 {name=l45 lab=REF1}
+C {lab_pin.sym} 4090 1290 3 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 4310 1210 1 0 {name=l47 lab=CON2}
+C {lab_pin.sym} 4310 1290 3 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 4040 1270 0 0 {name=l49 lab=vbn}
+C {lab_pin.sym} 4360 1030 0 1 {name=l50 lab=OUTP}
+C {lab_pin.sym} 4360 1270 0 1 {name=l51 lab=cmc}
+C {lab_pin.sym} 4610 970 1 0 {name=l52 lab=REF1}
+C {lab_pin.sym} 4610 1050 3 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 4830 970 1 0 {name=l54 lab=CON2}
+C {lab_pin.sym} 4830 1050 3 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 4610 1210 1 0 {name=l56 lab=REF1}
+C {lab_pin.sym} 4610 1290 3 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 4830 1210 1 0 {name=l58 lab=CON2}
+C {lab_pin.sym} 4830 1290 3 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 4560 1030 0 0 {name=l60 lab=VCM}
+C {lab_pin.sym} 4560 1270 0 0 {name=l61 lab=vbn}
+C {lab_pin.sym} 4880 1030 0 1 {name=l62 lab=OUTN}
+C {lab_pin.sym} 4880 1270 0 1 {name=l63 lab=cmc}
+C {lab_pin.sym} 5130 970 1 0 {name=l64 lab=REF2}
+C {lab_pin.sym} 5130 1050 3 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 5350 970 1 0 {name=l66 lab=CON1}
+C {lab_pin.sym} 5350 1050 3 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 5130 1210 1 0 {name=l68 lab=REF2}
+C {lab_pin.sym} 5130 1290 3 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 5350 1210 1 0 {name=l70 lab=CON1}
+C {lab_pin.sym} 5350 1290 3 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 5080 1030 0 0 {name=l72 lab=VCM}
+C {lab_pin.sym} 5080 1270 0 0 {name=l73 lab=vbn}
+C {lab_pin.sym} 5400 1030 0 1 {name=l74 lab=OUTP}
+C {lab_pin.sym} 5400 1270 0 1 {name=l75 lab=cmc}
+C {lab_pin.sym} 5650 970 1 0 {name=l76 lab=REF2}
+C {lab_pin.sym} 5650 1050 3 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 5870 970 1 0 {name=l78 lab=CON1}
+C {lab_pin.sym} 5870 1050 3 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 5650 1210 1 0 {name=l80 lab=REF2}
+C {lab_pin.sym} 5650 1290 3 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 5870 1210 1 0 {name=l82 lab=CON1}
+C {lab_pin.sym} 5870 1290 3 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 5600 1030 0 0 {name=l84 lab=VCM}
+C {lab_pin.sym} 5600 1270 0 0 {name=l85 lab=vbn}
+C {lab_pin.sym} 5920 1030 0 1 {name=l86 lab=OUTN}
+C {lab_pin.sym} 5920 1270 0 1 {name=l87 lab=cmc}

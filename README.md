@@ -87,6 +87,12 @@ end code) and power (2.94 mW), with code_delay 2.24 ns and dac_margin 2.79 ns
 (design notes, section 6.5). Those rows stand
 in `signoff/pending` with that reason, as do the parts not built yet.
 
+The picture below is OTA 1 as xschem draws it, with the bias branches on the
+left, the folded-cascode first stage between the two Miller output stages, and
+the switched-capacitor common-mode feedback underneath.
+
+![OTA 1 schematic](doc/plots/ota1.png)
+
 ## Use
 
 On a fresh machine of the project's kind (ngspice, xschem, signoff and the
@@ -124,4 +130,4 @@ The following folders hold the design.
 | flow | the engine's OpenROAD-flow-scripts settings and figures script |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | tests | pytest cases of the measurement code, with their inputs in tests/cases |
-| doc | design notes and the review of the plan |
+| doc | design notes, the review of the plan, and pictures of the schematics in doc/plots with their script |
