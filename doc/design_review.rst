@@ -269,16 +269,16 @@ W8) in the same form as section 1.
      - No leaf schematic has a wire, so the topology of the analog cells
        cannot be seen in xschem.
      - Moderate
-     - OTA 1, OTA 2 and 3, the comparator, the bias, integrators 1 and 2 and
-       the clock generator are drawn as circuits, with their devices joined by
-       wires. Labels are kept on ports, supplies, bias lines, clock phases and
-       the nodes that benches probe or comments name. A node with no label is
-       numbered by xschem, so a bench that probes a node must label it in the
-       sheet first. The DAC cells, integrator 3, the encoder, the flash clock
-       and the ladder still connect by labels only.
+     - OTA 1, OTA 2 and 3, the comparator, the bias, integrators 1 and 2, the
+       clock generator, the encoder, the flash clock and the ladder are drawn
+       as circuits, with their devices joined by wires. Labels are kept on
+       ports, supplies, bias lines, clock phases and the nodes that benches
+       probe or comments name. A node with no label is numbered by xschem, so
+       a bench that probes a node must label it in the sheet first. The DAC
+       cells and integrator 3 still connect by labels only.
      - Each redrawn cell netlists to the same devices, sizes and nets as
        before, and the ota_loop, settling, quantizer and bias benches give the
-       same figures at tt. The cells not yet redrawn keep
+       same figures at tt. The DAC cells and integrator 3 keep
        ``schematic_wires`` in ``signoff/pending``.
    * - W8
      - At every latch DX and DY of each StrongARM dip about 0.4 V below VSS

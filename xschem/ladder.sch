@@ -8,26 +8,27 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -900 -400 0 0 {name=p_vqp lab=VQP}
-C {ipin.sym} -900 -380 0 0 {name=p_vqn lab=VQN}
-C {iopin.sym} -750 -360 0 0 {name=p_vss lab=VSS}
-C {opin.sym} -750 -340 0 0 {name=p_t1 lab=T1}
-C {opin.sym} -750 -320 0 0 {name=p_t2 lab=T2}
-C {opin.sym} -750 -300 0 0 {name=p_t3 lab=T3}
-C {opin.sym} -750 -280 0 0 {name=p_t4 lab=T4}
-C {opin.sym} -750 -260 0 0 {name=p_t5 lab=T5}
-C {opin.sym} -750 -240 0 0 {name=p_t6 lab=T6}
-C {opin.sym} -750 -220 0 0 {name=p_t7 lab=T7}
-C {opin.sym} -750 -200 0 0 {name=p_t8 lab=T8}
-C {opin.sym} -750 -180 0 0 {name=p_t9 lab=T9}
-C {opin.sym} -750 -160 0 0 {name=p_t10 lab=T10}
-C {opin.sym} -750 -140 0 0 {name=p_t11 lab=T11}
-C {opin.sym} -750 -120 0 0 {name=p_t12 lab=T12}
-C {opin.sym} -750 -100 0 0 {name=p_t13 lab=T13}
-C {opin.sym} -750 -80 0 0 {name=p_t14 lab=T14}
-C {opin.sym} -750 -60 0 0 {name=p_t15 lab=T15}
-T {16 segments of 333 ohm, 25 mV and 75 uA each} -100 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
+T {16 segments of 333 ohm, 25 mV and 75 uA each} -300 -60 0 0 0.4 0.4 {}
+T {Tap decoupling, 0.49 pF each} 360 -60 0 0 0.4 0.4 {}
+C {ipin.sym} 0 90 1 0 {name=p_vqp lab=VQP}
+C {ipin.sym} 0 2330 3 0 {name=p_vqn lab=VQN}
+C {iopin.sym} -300 2500 0 0 {name=p_vss lab=VSS}
+C {opin.sym} 300 2190 0 0 {name=p_t1 lab=T1}
+C {opin.sym} 300 2050 0 0 {name=p_t2 lab=T2}
+C {opin.sym} 300 1910 0 0 {name=p_t3 lab=T3}
+C {opin.sym} 300 1770 0 0 {name=p_t4 lab=T4}
+C {opin.sym} 300 1630 0 0 {name=p_t5 lab=T5}
+C {opin.sym} 300 1490 0 0 {name=p_t6 lab=T6}
+C {opin.sym} 300 1350 0 0 {name=p_t7 lab=T7}
+C {opin.sym} 300 1210 0 0 {name=p_t8 lab=T8}
+C {opin.sym} 300 1070 0 0 {name=p_t9 lab=T9}
+C {opin.sym} 300 930 0 0 {name=p_t10 lab=T10}
+C {opin.sym} 300 790 0 0 {name=p_t11 lab=T11}
+C {opin.sym} 300 650 0 0 {name=p_t12 lab=T12}
+C {opin.sym} 300 510 0 0 {name=p_t13 lab=T13}
+C {opin.sym} 300 370 0 0 {name=p_t14 lab=T14}
+C {opin.sym} 300 230 0 0 {name=p_t15 lab=T15}
+C {sg13g2_pr/rppd.sym} 0 2260 0 0 {name=R1
 w=2u
 l=2.3u
 model=rppd
@@ -35,10 +36,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VQN}
-T {2 um wide for matching, 333 ohm} 60 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 250 0 0 0 {name=R2
+T {2 um wide for matching, 333 ohm} -260 2255 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 2120 0 0 {name=R2
 w=2u
 l=2.3u
 model=rppd
@@ -46,10 +45,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 250 -30 0 0 {name=l3 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 250 30 0 0 {name=l4 sig_type=std_logic lab=T1}
-T {as R1} 310 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R3
+T {as R1} -260 2115 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=R3
 w=2u
 l=2.3u
 model=rppd
@@ -57,10 +54,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 500 -30 0 0 {name=l5 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 500 30 0 0 {name=l6 sig_type=std_logic lab=T2}
-T {as R1} 560 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 750 0 0 0 {name=R4
+T {as R1} -260 1975 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1840 0 0 {name=R4
 w=2u
 l=2.3u
 model=rppd
@@ -68,10 +63,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 750 -30 0 0 {name=l7 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 750 30 0 0 {name=l8 sig_type=std_logic lab=T3}
-T {as R1} 810 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R5
+T {as R1} -260 1835 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=R5
 w=2u
 l=2.3u
 model=rppd
@@ -79,10 +72,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l9 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 1000 30 0 0 {name=l10 sig_type=std_logic lab=T4}
-T {as R1} 1060 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1250 0 0 0 {name=R6
+T {as R1} -260 1695 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=R6
 w=2u
 l=2.3u
 model=rppd
@@ -90,10 +81,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1250 -30 0 0 {name=l11 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 1250 30 0 0 {name=l12 sig_type=std_logic lab=T5}
-T {as R1} 1310 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R7
+T {as R1} -260 1555 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1420 0 0 {name=R7
 w=2u
 l=2.3u
 model=rppd
@@ -101,10 +90,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l13 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 1500 30 0 0 {name=l14 sig_type=std_logic lab=T6}
-T {as R1} 1560 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1750 0 0 0 {name=R8
+T {as R1} -260 1415 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R8
 w=2u
 l=2.3u
 model=rppd
@@ -112,10 +99,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1750 -30 0 0 {name=l15 sig_type=std_logic lab=T8}
-C {lab_pin.sym} 1750 30 0 0 {name=l16 sig_type=std_logic lab=T7}
-T {as R1} 1810 -45 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R9
+T {as R1} -260 1275 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1140 0 0 {name=R9
 w=2u
 l=2.3u
 model=rppd
@@ -123,10 +108,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=T9}
-C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=T8}
-T {as R1} 60 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R10
+T {as R1} -260 1135 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R10
 w=2u
 l=2.3u
 model=rppd
@@ -134,10 +117,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 250 270 0 0 {name=l19 sig_type=std_logic lab=T10}
-C {lab_pin.sym} 250 330 0 0 {name=l20 sig_type=std_logic lab=T9}
-T {as R1} 310 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 500 300 0 0 {name=R11
+T {as R1} -260 995 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 860 0 0 {name=R11
 w=2u
 l=2.3u
 model=rppd
@@ -145,10 +126,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 500 270 0 0 {name=l21 sig_type=std_logic lab=T11}
-C {lab_pin.sym} 500 330 0 0 {name=l22 sig_type=std_logic lab=T10}
-T {as R1} 560 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 750 300 0 0 {name=R12
+T {as R1} -260 855 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R12
 w=2u
 l=2.3u
 model=rppd
@@ -156,10 +135,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 750 270 0 0 {name=l23 sig_type=std_logic lab=T12}
-C {lab_pin.sym} 750 330 0 0 {name=l24 sig_type=std_logic lab=T11}
-T {as R1} 810 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R13
+T {as R1} -260 715 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=R13
 w=2u
 l=2.3u
 model=rppd
@@ -167,10 +144,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l25 sig_type=std_logic lab=T13}
-C {lab_pin.sym} 1000 330 0 0 {name=l26 sig_type=std_logic lab=T12}
-T {as R1} 1060 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1250 300 0 0 {name=R14
+T {as R1} -260 575 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R14
 w=2u
 l=2.3u
 model=rppd
@@ -178,10 +153,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1250 270 0 0 {name=l27 sig_type=std_logic lab=T14}
-C {lab_pin.sym} 1250 330 0 0 {name=l28 sig_type=std_logic lab=T13}
-T {as R1} 1310 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R15
+T {as R1} -260 435 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R15
 w=2u
 l=2.3u
 model=rppd
@@ -189,10 +162,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1500 270 0 0 {name=l29 sig_type=std_logic lab=T15}
-C {lab_pin.sym} 1500 330 0 0 {name=l30 sig_type=std_logic lab=T14}
-T {as R1} 1560 255 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 1750 300 0 0 {name=R16
+T {as R1} -260 295 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R16
 w=2u
 l=2.3u
 model=rppd
@@ -200,142 +171,201 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1750 270 0 0 {name=l31 sig_type=std_logic lab=VQP}
-C {lab_pin.sym} 1750 330 0 0 {name=l32 sig_type=std_logic lab=T15}
-T {as R1} 1810 255 0 0 0.2 0.2 {layer=4}
-T {Tap decoupling, 0.49 pF each} -100 480 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 650 0 0 {name=C1
+T {as R1} -260 155 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 2220 0 0 {name=C1
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 0 620 0 0 {name=l33 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 0 680 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {kick recovers well before the next decision} 60 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 250 650 0 0 {name=C2
+T {kick recovers well before the next decision} 360 2195 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 2080 0 0 {name=C2
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 250 620 0 0 {name=l35 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 250 680 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {as C1} 310 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 500 650 0 0 {name=C3
+T {as C1} 360 2055 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1940 0 0 {name=C3
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 500 620 0 0 {name=l37 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 500 680 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {as C1} 560 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 750 650 0 0 {name=C4
+T {as C1} 360 1915 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1800 0 0 {name=C4
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 750 620 0 0 {name=l39 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 750 680 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {as C1} 810 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1000 650 0 0 {name=C5
+T {as C1} 360 1775 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1660 0 0 {name=C5
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1000 620 0 0 {name=l41 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 1000 680 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {as C1} 1060 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1250 650 0 0 {name=C6
+T {as C1} 360 1635 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1520 0 0 {name=C6
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1250 620 0 0 {name=l43 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 1250 680 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {as C1} 1310 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1500 650 0 0 {name=C7
+T {as C1} 360 1495 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1380 0 0 {name=C7
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1500 620 0 0 {name=l45 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 1500 680 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {as C1} 1560 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1750 650 0 0 {name=C8
+T {as C1} 360 1355 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1240 0 0 {name=C8
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1750 620 0 0 {name=l47 sig_type=std_logic lab=T8}
-C {lab_pin.sym} 1750 680 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {as C1} 1810 605 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 0 950 0 0 {name=C9
+T {as C1} 360 1215 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 1100 0 0 {name=C9
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 0 920 0 0 {name=l49 sig_type=std_logic lab=T9}
-C {lab_pin.sym} 0 980 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {as C1} 60 905 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 250 950 0 0 {name=C10
+T {as C1} 360 1075 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 960 0 0 {name=C10
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 250 920 0 0 {name=l51 sig_type=std_logic lab=T10}
-C {lab_pin.sym} 250 980 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {as C1} 310 905 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 500 950 0 0 {name=C11
+T {as C1} 360 935 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 820 0 0 {name=C11
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 500 920 0 0 {name=l53 sig_type=std_logic lab=T11}
-C {lab_pin.sym} 500 980 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {as C1} 560 905 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 750 950 0 0 {name=C12
+T {as C1} 360 795 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 680 0 0 {name=C12
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 750 920 0 0 {name=l55 sig_type=std_logic lab=T12}
-C {lab_pin.sym} 750 980 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {as C1} 810 905 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1000 950 0 0 {name=C13
+T {as C1} 360 655 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 540 0 0 {name=C13
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1000 920 0 0 {name=l57 sig_type=std_logic lab=T13}
-C {lab_pin.sym} 1000 980 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {as C1} 1060 905 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1250 950 0 0 {name=C14
+T {as C1} 360 515 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=C14
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1250 920 0 0 {name=l59 sig_type=std_logic lab=T14}
-C {lab_pin.sym} 1250 980 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {as C1} 1310 905 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1500 950 0 0 {name=C15
+T {as C1} 360 375 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 150 260 0 0 {name=C15
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1500 920 0 0 {name=l61 sig_type=std_logic lab=T15}
-C {lab_pin.sym} 1500 980 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {as C1} 1560 905 0 0 0.2 0.2 {layer=4}
+T {as C1} 360 235 0 0 0.2 0.2 {layer=4}
+N 0 2150 0 2190 {lab=T1}
+N 0 2190 0 2230 {lab=T1}
+N 0 2010 0 2050 {lab=T2}
+N 0 2050 0 2090 {lab=T2}
+N 0 1870 0 1910 {lab=T3}
+N 0 1910 0 1950 {lab=T3}
+N 0 1730 0 1770 {lab=T4}
+N 0 1770 0 1810 {lab=T4}
+N 0 1590 0 1630 {lab=T5}
+N 0 1630 0 1670 {lab=T5}
+N 0 1450 0 1490 {lab=T6}
+N 0 1490 0 1530 {lab=T6}
+N 0 1310 0 1350 {lab=T7}
+N 0 1350 0 1390 {lab=T7}
+N 0 1170 0 1210 {lab=T8}
+N 0 1210 0 1250 {lab=T8}
+N 0 1030 0 1070 {lab=T9}
+N 0 1070 0 1110 {lab=T9}
+N 0 890 0 930 {lab=T10}
+N 0 930 0 970 {lab=T10}
+N 0 750 0 790 {lab=T11}
+N 0 790 0 830 {lab=T11}
+N 0 610 0 650 {lab=T12}
+N 0 650 0 690 {lab=T12}
+N 0 470 0 510 {lab=T13}
+N 0 510 0 550 {lab=T13}
+N 0 330 0 370 {lab=T14}
+N 0 370 0 410 {lab=T14}
+N 0 190 0 230 {lab=T15}
+N 0 230 0 270 {lab=T15}
+N 0 2290 0 2330 {lab=VQN}
+N 0 90 0 130 {lab=VQP}
+N 0 2190 150 2190 {lab=T1}
+N 150 2190 300 2190 {lab=T1}
+N 150 2250 170 2250 {lab=VSS}
+N 0 2050 150 2050 {lab=T2}
+N 150 2050 300 2050 {lab=T2}
+N 150 2110 170 2110 {lab=VSS}
+N 0 1910 150 1910 {lab=T3}
+N 150 1910 300 1910 {lab=T3}
+N 150 1970 170 1970 {lab=VSS}
+N 0 1770 150 1770 {lab=T4}
+N 150 1770 300 1770 {lab=T4}
+N 150 1830 170 1830 {lab=VSS}
+N 0 1630 150 1630 {lab=T5}
+N 150 1630 300 1630 {lab=T5}
+N 150 1690 170 1690 {lab=VSS}
+N 0 1490 150 1490 {lab=T6}
+N 150 1490 300 1490 {lab=T6}
+N 150 1550 170 1550 {lab=VSS}
+N 0 1350 150 1350 {lab=T7}
+N 150 1350 300 1350 {lab=T7}
+N 150 1410 170 1410 {lab=VSS}
+N 0 1210 150 1210 {lab=T8}
+N 150 1210 300 1210 {lab=T8}
+N 150 1270 170 1270 {lab=VSS}
+N 0 1070 150 1070 {lab=T9}
+N 150 1070 300 1070 {lab=T9}
+N 150 1130 170 1130 {lab=VSS}
+N 0 930 150 930 {lab=T10}
+N 150 930 300 930 {lab=T10}
+N 150 990 170 990 {lab=VSS}
+N 0 790 150 790 {lab=T11}
+N 150 790 300 790 {lab=T11}
+N 150 850 170 850 {lab=VSS}
+N 0 650 150 650 {lab=T12}
+N 150 650 300 650 {lab=T12}
+N 150 710 170 710 {lab=VSS}
+N 0 510 150 510 {lab=T13}
+N 150 510 300 510 {lab=T13}
+N 150 570 170 570 {lab=VSS}
+N 0 370 150 370 {lab=T14}
+N 150 370 300 370 {lab=T14}
+N 150 430 170 430 {lab=VSS}
+N 0 230 150 230 {lab=T15}
+N 150 230 300 230 {lab=T15}
+N 150 290 170 290 {lab=VSS}
+C {lab_pin.sym} 170 2250 0 1 {name=l1 lab=VSS}
+C {lab_pin.sym} 170 2110 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} 170 1970 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 170 1830 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 170 1690 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 170 1550 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 170 1410 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 170 1270 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 170 1130 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 170 990 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 170 850 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 170 710 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 170 570 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 170 430 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 170 290 0 1 {name=l15 lab=VSS}
