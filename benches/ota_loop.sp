@@ -181,6 +181,7 @@ foreach case 1a 1b 2a 2b 3a 3b
 
   let dc_gain = db(gain[0])
   let gbw = mag(gain[100])*frequency[100]/1e6
+  echo "ota_case $case"
   echo "dc_gain_db = $&dc_gain"
   echo "gbw_mhz = $&gbw"
 

@@ -50,8 +50,9 @@ vinp inp_s 0 pwl(0 0.25 {tstep} 0.25 {tstep+1n} {0.25 + ulev*level/2})
 vinn inn_s 0 pwl(0 0.25 {tstep} 0.25 {tstep+1n} {0.25 - ulev*level/2})
 rinp inp_s inp 50
 rinn inn_s inn 50
-vb3 b3 0 pwl(0 {vddd} 0.59375u {vddd} 0.59405u 0 0.71875u 0 0.71905u {vddd} 0.84375u {vddd} 0.84405u 0)
-vb0 b0 0 pwl(0 0 0.59375u 0 0.59405u {vddd} 0.71875u {vddd} 0.71905u 0 0.84375u 0 0.84405u {vddd} 0.96875u {vddd} 0.96905u 0)
+* code edges follow the step, mid-way through CLK low
+vb3 b3 0 pwl(0 {vddd} {tstep-311.25n} {vddd} {tstep-310.95n} 0 {tstep-186.25n} 0 {tstep-185.95n} {vddd} {tstep-61.25n} {vddd} {tstep-60.95n} 0)
+vb0 b0 0 pwl(0 0 {tstep-311.25n} 0 {tstep-310.95n} {vddd} {tstep-186.25n} {vddd} {tstep-185.95n} 0 {tstep-61.25n} 0 {tstep-60.95n} {vddd} {tstep+63.75n} {vddd} {tstep+64.05n} 0)
 
 * clock and reset release
 vclk clk_s 0 pulse(0 {vddd} {tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk})

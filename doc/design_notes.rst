@@ -1266,12 +1266,12 @@ benches.
 ============================
 
 The model bench runs the loop's state equations in numpy, with coefficients
-taken from three block runs at its own corner, and then the calibration
-engine on every case. It writes the dac, ota_loop and settling decks of the
-project with the corner's header and netlist, runs them one after the other
-and reads their results. A block run that fails, or a figure that cannot be
-read, stops the bench with an error. The following table gives the source of
-each parameter.
+taken from four block runs at its own corner, and then the calibration
+engine on every case. It writes the dac, ota_loop and ota_noise decks and a
+short settling deck with the corner's header and netlist, runs them one after
+the other and reads their results. A block run that fails, or a figure that
+cannot be read, stops the bench with an error. The following table gives the
+source of each parameter.
 
 =================================== ==========================================
 Parameter                           Source
@@ -1281,42 +1281,88 @@ Bit weights, a                      dac deck, charge of each bit into a held
                                     branch (schematic, no mismatch)
 MSB error                           +1 % added to the weight of bit 3
 OTA DC gain                         ota_loop deck, lower of the two phases of
-                                    each stage
-Settling of integrators 1 and 2     settling deck, 0.1 % time and the phase
-                                    window at the full clock rate
+                                    each stage, read by case name
+Settling of integrators 1 and 2     short settling deck, 0.1 % time and the
+                                    phase window at the full clock rate
 g, c, k1 and the branch capacitors  cap_cmim sizes in the netlist, 1.5 fF/um2
                                     and 40 aF/um of edge
-d, c1, c2 c, b3, feedforward        plan
+d, c1, c2 c, b3, feedforward        int3_sc capacitors in the netlist, with
+                                    the plan's signs
+Dither steps                        int3_sc dither capacitors and VDDD
 DAC capacitance, 0.6 pF a side      plan (noise and feedback factor)
 Comparator offsets                  plan sigma of 8 mV, one draw of seed 7
 Output range                        plan, switch nodes at most VCM + 0.15 V,
                                     quantizer 16 levels
 kT/C noise                          computed per branch, an estimate
-OTA noise                           not in the model yet
+OTA noise                           ota_noise deck, .noise of each OTA in its
+                                    integrating network, an estimate
 =================================== ==========================================
 
 Each integrator's finite gain gives a leak pole and a settled share, and the
-settling residual scales the settled share further. The settling bench runs
+settling residual scales the settled share further. The settling deck runs
 its clock at half rate, so the full-rate window is its own window less
 31.25 ns. The residual is then taken as one exponential tail that reaches
 0.1 % at the measured settling time, 0.001 to the power window over settling
-time. This is an estimate, because the bench gives no value beyond the end of
+time. This is an estimate, because the deck gives no value beyond the end of
 its phase. The OTA gains come from the ota_loop deck, which still biases every
-OTA with a fixed 20 uA.
+OTA with a fixed 20 uA. Integrator 3's coefficients are its branch
+capacitors over Cf3, scaled by the volts a level of x1 (16 mV a side), x2
+(40 mV) and the input (13.3 mV) against y (12.5 mV). At tt they are 1.0002,
+-0.4998, 0.4997, -0.2501 and 1.0000 (d, c1, c2 c, b3, feedforward).
 
-8.1 Thermal noise
------------------
+The settling bench puts its packet at the fifth PH1D after reset. The model's
+deck is the same deck with the packet at the second, which shortens both
+runs from 1.13 to 0.755 us. The table below compares the two decks at tt
+(``signoff sim`` of the settling bench, and the same deck cut as in the
+model, run by hand).
+
+============================== ============ ============
+Figure                         Bench deck   Model deck
+============================== ============ ============
+integrator 1 settling          13.72 ns     12.84 ns
+integrator 2 settling          14.60 ns     14.10 ns
+integrator 1 residual          1.7e-6       0.7e-6
+integrator 2 residual          1.2e-6       0.8e-6
+run time, loaded machine       5.8 min      3.3 min
+============================== ============ ============
+
+The common mode has not settled as far after one quiet clock, so the model
+deck reads 0.5 to 0.9 ns fast. The residuals stay below 1e-5 at tt, where
+they move g c by less than 0.001 %, so the short deck is good enough for
+the model. It is not used for the settling rows.
+
+8.1 Noise
+---------
 
 Every branch into integrator 1 (input, DAC and resonator) adds its kT/C noise
 as white noise at the input of integrator 1, and the sampling branch of
 integrator 2 adds its own at the input of integrator 2. Each source is
 4kT C of charge per clock, differential, referred to the 32 fC of one level,
-so the noise follows the corner's temperature. The noise of the OTAs
-(thermal and 1/f, from .noise runs of each OTA in its network) is not in the
-model yet, so every SNDR below is optimistic by the plan's OTA 1 allowance of
-2 units. The budget below is printed by the bench at tt (27 C), against the
-plan's section on budgets at 125 C, in dBFS and in units of the input
-branch's 4kT/(Cs1 OSR).
+so the noise follows the corner's temperature. These figures are computed
+from the capacitors and are estimates, because ngspice devices make no noise
+in a transient.
+
+The ota_noise deck runs .noise (Sparse 1.3, because KLU gives wrong noise)
+on each OTA in its integrating network, biased from a bias cell, with the
+branch that the noise is referred to driven by one source: the input branch
+Cs1 for OTA 1, Cs2 for integrator 2 and c1 for integrator 3. The reader
+integrates the densities that the deck writes, because ngspice gave
+``inoise_total`` as NaN on every run after the first. Each stage gives the
+input-referred noise in the signal band and in the calibration band, and
+its output noise from 1 kHz to 1 GHz. The sampled stage folds that output
+noise into one clock, so the model takes the output noise, less its 1/f
+part, referred back through the band gain as a white variance a clock. This
+is an estimate of the clocked circuit. The 1/f coefficient K of S(f) = K/f
++ W is fitted to the calibration band's density and drives a sum of ten
+one-pole sections (two a decade, 3 Hz to 100 kHz) at the input of
+integrator 1. The deck also runs .noise on an rppd resistor of the bias
+cell's size, and the bench fails unless its density is within 10 % of 4kTR
+(1.0000 at tt). The stage of integrator 3 enters at the quantizer and is
+shaped like quantization noise, so it is left out of the budget.
+
+The budget below is printed by the bench at tt (27 C), against the plan's
+section on budgets at 125 C, in dBFS and in units of the input branch's
+4kT/(Cs1 OSR).
 
 ============== ============ ======== ==============
 Source         tt (dBFS)    Units    Plan (units)
@@ -1325,31 +1371,50 @@ input branch   -86.7        1.00     1.0
 DAC            -89.7        0.50     0.5
 resonator      -88.4        0.67     0.7
 integrator 2   -84.4        1.67     2.0
-OTA 1          not in       --       2.0
-total          -80.8                 -77.5 dBFS
+OTA 1          -79.4        5.36     2.0
+OTA 2          -81.2        3.53     none
+total          -75.6                 -77.5 dBFS
 ============== ============ ======== ==============
+
+OTA 1's folded noise is 2.7 times the plan's allowance, and OTA 2 has no
+allowance in the plan, so the total at tt is 1.9 dB above the plan's budget
+at 125 C. The
+input-referred density of OTA 1 at 4 MHz is 27 nV/sqrt(Hz) at the
+modulator's input (-90.4 dBFS over the band), and its output noise spreads
+over about 100 MHz, which the sampling folds by 13. Its 1/f noise is
+K = 4.1e-9 V2 (2.0 uV/sqrt(Hz) at 1 kHz), 265 uV rms from 0.1 to 10 kHz,
+about 40 times the branches' kT/C (6 uV) in the same band. Both call for
+a larger input pair in OTA 1, which is not done here.
 
 8.2 Calibration engine
 ----------------------
 
-The engine filters each bit stream with a fourth-order Butterworth lowpass
-at 10 kHz, decimates by 64 and removes the mean, and accumulates the 4 x 4
-second-moment matrix R. The MSB weight is held at 8, and a coordinate search
-with step halving from 1/8 to 1/2048 LSB, in 15-bit words, minimizes w'Rw over
-the three lower weights. Each step size is swept until no single step lowers
-the band power. The engine also solves R exactly, and the bench prints the
-search's largest distance from that solution.
+The engine filters each bit stream with a second-order Butterworth bandpass
+from 10 to 40 kHz (four poles), decimates by 64 and removes the mean, and
+accumulates the 4 x 4 second-moment matrix R. The MSB weight is held at 8,
+and a coordinate search with step halving from 1/8 to 1/2048 LSB, in 15-bit
+words, minimizes w'Rw over the three lower weights. Each step size is swept
+until no single step lowers the band power. The engine also solves R
+exactly, and the bench prints the search's largest distance from that
+solution.
 
-The dither is a pseudo-random sign at the quantizer input, raised in steps of
-1, 2 and 4 levels. The engine takes a pre-record of 2^14 clocks at each step
-in turn and keeps the first whose lower 3 x 3 block of R has a condition
-number below 10. It then checks the condition number again on the
-calibration record itself, and records again with the next step when it is
-10 or more. The settings are given below.
+The dither is added at the quantizer input through the dither capacitors of
+integrator 3. On every clock it is the step times half the change of a
+pseudo-random sign since the last clock, so it is 0 or the step with the new
+sign, and its spectrum has a zero at DC. In int3_sc the enable of the step
+is the change of sign and DSIGN is the new sign. The steps are 1, 2 and 4
+levels. The engine takes a pre-record of 2^14 clocks at each step in turn
+and keeps the first whose lower 3 x 3 block of R has a condition number
+below 10. It then checks the condition number again on the calibration
+record itself, and records again with the next step when it is 10 or more.
+The settings are given below.
 
 ======================= =====================================
 Setting                 Value
 ======================= =====================================
+band filter             bandpass 10 to 40 kHz, 4 poles
+decimation              64
+dither                  differenced sign, steps 1, 2, 4 levels
 pre-record              2^14 clocks a dither step
 calibration record      2^20 - 2^16 clocks
 search step             1/8 to 1/2048 LSB
@@ -1370,82 +1435,143 @@ ideal DAC on the same input and noise is run beside it and printed as
 2.5 dB against the calibrated one (3.985 MHz at tt), which is why it does
 not carry the loss. The worst case counts for every figure.
 
-8.3 Figures
+8.3 What limits the search
+--------------------------
+
+The first cut left the lower weights 0.002 to 0.0025 LSB from the DAC's true
+weights at tt, and gave ``sndr_db`` 65.3 dB at ss_hot and ``sndr_loss_db``
+2.4 to 4.3 dB. The search ended within 0.0006 LSB of R's exact solution, so
+the error lay in R. Scratch runs of the plan's loop (ideal OTAs, 2^20 - 2^16
+clocks, seeds 1 to 3) then measured the exact solution's largest error. The
+table below gives the runs with the first cut's white sign dither, with and
+without the branches' kT/C noise.
+
+======================= ======= ================= =================
+Case                    Dither  No noise (LSB)    kT/C (LSB)
+======================= ======= ================= =================
+-3 dBFS, 4.0015 MHz     1       0.00042           0.00081
+-3 dBFS, 4.0015 MHz     4       0.00182           0.00175
+-3 dBFS, 3.985 MHz      1       0.00066           0.00081
+-3 dBFS, 3.985 MHz      4       0.00198           0.00194
+no input                2       0.0086            0.0096
+no input                4       0.0028            0.0029
+======================= ======= ================= =================
+
+The kT/C noise was therefore not the limit. The error grew with the dither,
+because a white dither leaves part of its power, shaped by the NTF, in the
+calibration band, where it adds to the band power beside the DAC error. The
+cases with no input and at -20 dBFS need 4 levels for their condition
+number, so they were the worst. Each attempt that followed is given below,
+with its scratch run and its figures.
+
+1. Differenced dither. A dither of 0 or the step, with a zero at DC, leaves
+   far less power in the band. With kT/C noise the case with no input gave
+   0.00088 and 0.00116 LSB at 4 levels (condition 3.7 to 4.2, against 6.9 to
+   7.7 with the white sign), and -20 dBFS 0.00062 and 0.00085 LSB. Two
+   levels left both cases ill-conditioned (condition above 80). A tone at
+   1 level gave 0.00031 to 0.00061 LSB. Kept.
+2. A dither shaped by (1 - z^-1)(1 + z^-2), which also has a zero at the
+   resonator. It gave no smaller error and larger peaks (y 17.9 levels at the
+   smallest step at -3 dBFS). Dropped.
+3. OTA noise in the model. The first bench run with the ota_noise deck at tt
+   (differenced dither, 10 kHz lowpass) gave ``sndr_db`` 54.4 dB,
+   ``sndr_loss_db`` 14.2 dB and weight errors up to 0.071 LSB. OTA 1's 1/f
+   noise enters with unity gain near DC, like a DAC error, and swamps the
+   band power below 10 kHz.
+4. Band filter. Scratch runs of the plan's loop with the bench's noise
+   (white 0.0134 and 0.0087 levels a clock, K = 5.8e-6 levels2) compared the
+   filters below on the same records. The figures are the largest error over
+   seeds 1 to 3, for -3 dBFS at 4.0015 and 3.985 MHz (1 level), no input and
+   -23 dBFS (4 levels).
+
+   =================================== ================================
+   Filter                              Largest error (LSB)
+   =================================== ================================
+   lowpass 10 kHz, 4 poles             0.0235 0.0126 0.0281 0.0246
+   highpass 3 kHz and lowpass 10 kHz   0.0052 0.0073 0.0077 0.0119
+   bandpass 5 to 20 kHz                0.0041 0.0049 0.0037 0.0058
+   bandpass 10 to 40 kHz               0.0016 0.0035 0.0035 0.0028
+   bandpass 20 to 60 kHz               0.0014 0.0038 0.0043 0.0035
+   =================================== ================================
+
+   Without the 1/f noise the 10 to 40 kHz band gave 0.0007 to 0.0021 LSB,
+   against 0.0008 to 0.0029 LSB for the lowpass. The quantization noise
+   rises above 40 kHz, and the 1/f noise below 10 kHz. The bandpass from 10
+   to 40 kHz was kept.
+
+The engine now differs from the first cut in two ways, which the RTL engine
+must follow: the band filter is the bandpass of 8.2 in place of the 10 kHz
+lowpass, and the dither generator drives the enable of the chosen step with
+the change of the pseudo-random sign and DSIGN with the sign itself. The
+search, the record lengths, the condition test and the steps are unchanged.
+
+8.4 Figures
 -----------
 
-The figures below are from ``signoff sim`` runs of the model bench at the
-four corners with no mismatch, the four side by side on the loaded build
-machine, on the design with OTA 2 of section 3.6. Every figure is from the
-model on schematic block runs. SNDR rows are worst cases over the 24 cases.
+The figures below are from ``signoff sim`` runs of the model bench at tt and
+ss_hot with no mismatch, on the loaded build machine with two other
+whole-modulator runs going. Every figure is from the model on schematic
+block runs. SNDR rows are worst cases over the 24 cases.
 
-============================== ========== ========== ========== ========== ==============
-Figure                         tt         ss_hot     ss_cold    ff_cold    Limit
-============================== ========== ========== ========== ========== ==============
-``sndr_db``                    67.21      65.30      66.67      67.88      at least 66
-``sndr_loss_db``               3.04       4.30       3.40       2.44       at most 1.5
-``converge_clocks``            1,034,100  1,034,000  1,034,000  1,033,900  at most 2^20
-``ideal_sndr_db``              68.85      67.97      69.01      69.17
-``uncalibrated_sndr_db``       48.05      48.05      48.05      48.05
-``weight_error_lsb``           0.0025     0.0035     0.0025     0.0020
-``search_distance_lsb``        0.00031    0.00062    0.00048    0.00055
-``condition_max``              6.38       6.56       6.28       6.59
-``gc``                         1.9970     1.9938     1.9972     1.9977
-``thermal_noise_dbfs``         -80.8      -79.6      -81.9      -81.9
-settling deck                  6.7 min    6.5 min    7.2 min    6.9 min
-model and engine               1.3 min    1.3 min    1.3 min    1.3 min
-============================== ========== ========== ========== ========== ==============
+@@FIGURES@@
 
-``model_convergence`` is met at the four corners. ``model_sndr`` is missed at
-ss_hot and met at the other three, and ``model_sndr_loss`` and the stretch row
-are missed at all four. Runs of the same bench on the design before the OTA 2
-change gave 66.73, 66.76, 66.27 and 68.61 dB and losses of 3.28, 2.64, 4.36
-and 1.33 dB (tt, ss_hot, ss_cold, ff_cold), so the small changes of the block
-figures give each run a different record, and the loss of one case moves by
-about 3 dB from record to record. Three seeds are too few to give the rows a
-stable figure.
-
-DAC harmonics of a tone within about 17 kHz of 4 MHz fold into the band, so
-such a tone needs the lower weights within about 0.001 LSB, and the engine
-leaves them 0.002 to 0.0025 LSB from the DAC's true weights. The search itself
-ends within 0.0006 LSB of the exact solution of R, so the error lies in R. In
-scratch runs of the loop alone at -3 dBFS and 4.0015 MHz with one level of
-dither, the weights of R's exact solution were 0.0001 to 0.0007 LSB from the
-true ones over 2^20 clocks without thermal noise, against 0.0002 to
-0.0025 LSB with it. The branches' kT/C noise enters integrator 1 beside the
-DAC and passes the calibration band with unity gain. Within 2^20 clocks it
-therefore sets the accuracy of the weights. A lowpass at 3 kHz or 30 kHz, or
-a band from 2 to 10 kHz, did no better in those runs. OTA 1's noise, 1/f noise
-included, will add to it.
-
-At ss_hot, g c as transferred was 1.9925 before the OTA 2 change, 0.38 %
-below 2 and past the plan's 0.3 % tuning budget, and is 1.9938 now (0.31 %).
-The residual behind it is a one-pole extrapolation of the settling bench's
-waveform to the end of the phase, so it should be replaced by a run that ends
-at the true phase edge.
-
-Of each run, the loop model and the engine took 0.8 to 1.6 minutes and the
-settling deck 6.0 to 7.2 minutes, so the bench takes longer than the plan's
-5 minutes. A shorter settling deck of the model's own is the next step.
-
-The calibration record now takes almost the whole of the 2^20 clocks. A case
-whose condition number passes on the pre-record and fails on the record is
-recorded again and then misses ``model_convergence``. None did at these
-corners.
-
-8.4 Dither swing
+8.5 Dither swing
 ----------------
 
 The bench prints the peaks of x1, x2 and y over every calibration record
 against the plan's range: 9.4 levels for x1 (16 mV a level a side), 3.75
-levels for x2 (40 mV a level) and 16 levels for y at the quantizer. Every case
-exceeds it at every corner run. At tt one level of dither at -3 dBFS gives
-x1 9.3, x2 6.5 and y 16.3, two levels give x2 8.5 and y 19.7, and four levels
-with no input or at -20 dBFS give x1 14.5 to 15.2, x2 10.0 to 10.2 and y
-16.0 to 17.6. Without dither x2 already peaks at 4.1 levels at -3 dBFS (scratch
-run of the loop alone). Smaller
-dither steps do not help, because the condition number needs them: at -3 dBFS
-and 4.0015 MHz it was 54 without dither (scratch run of the loop alone), and
-at -20 dBFS two levels left it at 13 to 15. The range of x2 and y, or the
-dither's shaping, must therefore change before calibration can run within
-range. The model leaves the states unclipped, so its figures hold for OTAs
-that swing that far.
+levels for x2 (40 mV a level) and 16 levels for y at the quantizer. This
+range is the plan's, not a simulation of the OTAs. Every case still exceeds
+it. At tt the tones at 1 level of the differenced dither give x1 8.9 to 9.3,
+x2 6.1 to 6.4 and y 15.4 to 15.8. The carrier at 2 levels (two seeds of
+three) gives x1 11.6, x2 6.8 and y 18.0, and no input and -20 dBFS at 4
+levels give x1 14.1 to 14.5, x2 7.9 to 8.3 and y 13.6 to 15.0. In the scratch runs of 8.3 the white sign at 4
+levels with no input gave x1 14.9, x2 9.9 and y 16.2 against x1 13.9, x2 7.9
+and y 13.5 for the differenced dither, so the change lowers the peaks but
+does not bring them in range. Without dither x2 already peaks at 4.1 levels
+at -3 dBFS. The range of x2, and of x1 for small inputs, must therefore grow
+before calibration runs within range, and the OTAs' real output range
+should come from a simulation of each OTA in its network.
+
+The dither capacitors of int3_sc were sized for 2, 4 and 8 levels at 1.2 V
+(41.7, 83.3 and 167 fF), twice the plan's steps, because the plate moves by
+VDDD on one side and the other, which gives C VDDD of differential charge.
+They are now 3.67, 5.22 and 7.4 um squares (20.9, 41.7 and 83.3 fF), which
+the bench reads as 0.998, 2.001 and 3.999 levels at 1.2 V. The steps follow
+VDDD, so they are 10 % smaller at 1.08 V. With the differenced dither an
+enabled plate moves one side by VDDD and an idle one neither, so the common
+mode at y steps by 12.5 mV a level of the step whenever the enable changes.
+The comparators' rejection of that step is not checked yet.
+
+8.6 Run time
+------------
+
+The tt run of 8.4 took 8.5 minutes: 0.54 for the dac deck, 0.76 for
+ota_loop, 1.05 for ota_noise, 4.35 for the short settling deck and 1.69 for
+the loop model and engine. The same settling deck took 3.3 minutes when it
+ran by hand beside fewer jobs, so the bench is above the plan's 5 minutes
+by about the settling deck. The SNDR cases take 1.7 minutes of it.
+
+8.7 Planted fault
+-----------------
+
+The fault int2_large_feedback draws integrator 2's feedback capacitors as
+17.28 um squares in place of 16.28 um (tests/faults/int2_large_feedback.patch).
+Cf2 is then 12.6 % large and g c falls to 1.78, which moves the resonator
+below the band. No block bench has a row on Cf2, so the fault is aimed at
+the model bench's ``model_sndr`` row. Planted by hand in a copy of the
+project and run with ``signoff sim`` at tt, it gave the figures below, against
+the clean run of 8.4.
+
+============================== ============ ============
+Figure                         Clean        Fault
+============================== ============ ============
+``gc``                         1.9970       1.7733
+NTF zero                       3.997 MHz    3.712 MHz
+``sndr_db``                    67.00        46.79
+``converge_clocks``            1,033,904    1,984,144
+============================== ============ ============
+
+Both ``model_sndr`` and ``model_convergence`` are missed under the fault and
+met on the clean copy at tt. The faults check of the sign-off was not run
+here, because it runs the model bench at four corners twice.

@@ -38,8 +38,10 @@ not yet built stands in ``signoff/pending`` until that part exists.
        OTA 1 have larger referral gains.
      - Serious
      - Each source is budgeted with its own gain (section 6 of the plan).
-     - The model bench's noise budget, printed per source. kT/C only; OTA
-       noise is not in the model yet.
+     - The model bench's noise budget, printed per source: kT/C of each
+       branch, and OTA 1 and OTA 2 from .noise runs in their networks, folded
+       into a clock (estimates). At tt OTA 1 is 5.4 units against 2 and the
+       total -75.6 dBFS against -77.5 (design notes, section 8.1).
    * - R3
      - Finite gain or settling of integrator 2 detunes the resonator; 3 % of
        g c moves the notch to 3.88 MHz.
@@ -117,7 +119,11 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Search down to 1/2048 LSB with repeated sweeps; the model also solves
        the matrix exactly.
      - ``model_sndr_loss``; the model bench prints the search's distance
-       from the exact solution.
+       from the exact solution. The weight error came from the dither's and
+       OTA 1's 1/f noise in the band, not from the search, which ends within
+       0.0003 LSB of the exact solution. A differenced dither and a 10 to
+       40 kHz band brought the loss to 1.21 dB at tt (design notes,
+       section 8.3).
    * - R14
      - The plan's GBW leaves integrator 1 unsettled at the end of phase 1.
      - Moderate
@@ -127,7 +133,10 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - The model's run time in plain Python.
      - Moderate
      - Tones and seeds batched along one numpy axis.
-     - The model bench's recorded time (design notes, section 8).
+     - The model bench's recorded time: 8.5 minutes at tt on the loaded
+       machine, 1.7 of them for the loop model and engine and 4.4 for the
+       model's short settling deck, against the plan's 5 minutes (design
+       notes, section 8.6).
    * - R16
      - RSTN released between the start of phase 1 and PH1D integrates the
        input against the reset code.
@@ -143,9 +152,11 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Serious
      - Still open. The model bench prints the peaks of x1, x2 and y over
        every calibration record against the plan's range, and every case
-       exceeds it (x2 6.5 levels with one level of dither at -3 dBFS, against
-       3.75). The dither steps that the condition number needs do not fit the
-       range (design notes, section 8.4).
+       exceeds it. The differenced dither and int3_sc's dither capacitors
+       halved to the plan's 1, 2 and 4 levels lower the peaks (x2 6.1 to 6.4
+       levels at -3 dBFS with one level, against 3.75), but the steps that
+       the condition number needs still do not fit the range (design notes,
+       section 8.5).
      - Listed in ``signoff/pending`` (``dither_swing``); the model bench's
        ``dither_cases_over_range``.
    * - C2

@@ -12,9 +12,9 @@ from dorcal.measure import MeasureError
 # ------------------------------------------------------------------------------
 # Engine settings
 # ------------------------------------------------------------------------------
-LOWPASS_HZ       = 10e3
+BAND_EDGES_HZ    = (10e3, 40e3)
 DECIMATION       = 64
-SETTLE_CLOCKS    = 2048           # lowpass start-up, dropped
+SETTLE_CLOCKS    = 2048           # band filter start-up, dropped
 WORD_BITS        = 15
 WORD_LSB         = 2048           # word counts per DAC LSB
 MSB_WEIGHT       = 8
@@ -23,7 +23,9 @@ CONDITION_LIMIT  = 10.0
 DITHER_LEVELS    = (1, 2, 4)
 CLOCKS_PER_TRIAL = 16             # one 4 x 4 quadratic form on one multiplier
 
-LOWPASS = signal.butter(4, LOWPASS_HZ, fs=CLOCK_HZ, output="sos")
+# The band sits above OTA 1's 1/f noise, which passes to the output near DC
+# with unity gain like a DAC error and swamped a 10 kHz lowpass.
+BANDPASS = signal.butter(2, BAND_EDGES_HZ, btype="bandpass", fs=CLOCK_HZ, output="sos")
 
 
 # ------------------------------------------------------------------------------
@@ -31,13 +33,13 @@ LOWPASS = signal.butter(4, LOWPASS_HZ, fs=CLOCK_HZ, output="sos")
 # ------------------------------------------------------------------------------
 def band_matrix(codes):
     """4 x 4 second-moment matrix of the bit streams in the observation band:
-    lowpass near 10 kHz, decimated, DC removed."""
+    bandpass from 10 to 40 kHz, decimated, mean removed."""
     codes = np.asarray(codes)
     if codes.ndim != 1:
         raise MeasureError("one code stream at a time")
     if codes.size < SETTLE_CLOCKS + 16 * DECIMATION:
         raise MeasureError(f"{codes.size} clocks are too few for the band filter")
-    streams = signal.sosfilt(LOWPASS, signs(codes), axis=-1)
+    streams = signal.sosfilt(BANDPASS, signs(codes), axis=-1)
     streams = streams[:, SETTLE_CLOCKS::DECIMATION]
     streams = streams - streams.mean(axis=1, keepdims=True)
     return streams @ streams.T / streams.shape[1]

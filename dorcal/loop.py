@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
+import math
+
 import numpy as np
+from scipy import signal
 
 from dorcal.measure import MeasureError
 
@@ -13,6 +16,10 @@ BAND_HZ    = 100e3
 FULL_SCALE = 15.0                     # levels, 0 dBFS peak
 NOMINAL    = 2.0 ** np.arange(4)      # bit weights 1, 2, 4, 8
 BLOCK      = 4096                     # clocks drawn at once
+
+# 1/f noise as a sum of one-pole sections, two a decade
+FLICKER_CORNERS = 10 ** np.arange(0.5, 5.01, 0.5)
+FLICKER_SEED    = 7919
 
 
 @dataclass(frozen=True)
@@ -83,10 +90,13 @@ def ntf_zeros(loop):
 # ------------------------------------------------------------------------------
 @dataclass
 class Stimulus:
-    """Per-lane tone (amplitude in levels, frequency, phase), dither amplitude
-    in levels, DAC bit weights and noise seed. sigma holds the per-clock
+    """Per-lane tone (amplitude in levels, frequency, phase), dither step in
+    levels, DAC bit weights and noise seed. The dither is the step times half
+    the difference of two successive pseudo-random signs, so it takes 0 or
+    the step with either sign and has a zero at DC. sigma holds the per-clock
     standard deviation of the thermal noise at integrator 1 (input levels)
-    and at the input of integrator 2 (x1 levels)."""
+    and at the input of integrator 2 (x1 levels), and flicker the 1/f
+    coefficient K at integrator 1 (one-sided density K/f in levels2/Hz)."""
     amplitude: np.ndarray
     frequency: np.ndarray
     phase:     np.ndarray
@@ -94,6 +104,7 @@ class Stimulus:
     weights:   np.ndarray
     seeds:     np.ndarray
     sigma:     tuple = (0.0, 0.0)
+    flicker:   float = 0.0
 
     def __post_init__(self):
         lanes = len(self.seeds)
@@ -103,6 +114,50 @@ class Stimulus:
         self.weights = np.broadcast_to(np.asarray(self.weights, dtype=float), (lanes, 4)).copy()
         if not np.all(np.isfinite(self.weights)):
             raise MeasureError("DAC weights are not finite")
+
+
+def flicker_sections(coefficient):
+    """Pole and drive variance of each one-pole section, scaled so that their
+    summed density matches K/f on average, in log frequency, from 100 Hz to
+    10 kHz."""
+    poles = np.exp(-2 * np.pi * FLICKER_CORNERS / CLOCK_HZ)
+    frequency = np.logspace(2, 4, 41)
+    omega = 2 * np.pi * frequency / CLOCK_HZ
+    # drive in proportion to the corner, so that each section holds the same
+    # power a decade
+    unit = np.array([2 * corner / CLOCK_HZ / np.abs(1 - pole * np.exp(-1j * omega)) ** 2
+                     for pole, corner in zip(poles, FLICKER_CORNERS)])
+    scale = np.exp(np.mean(np.log(1 / frequency / unit.sum(axis=0))))
+    return poles, coefficient * scale * FLICKER_CORNERS
+
+
+def flicker_density(coefficient, frequency):
+    """One-sided density of the sections at the given frequencies."""
+    poles, variances = flicker_sections(coefficient)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float) / CLOCK_HZ
+    return sum(2 * variance / CLOCK_HZ / np.abs(1 - pole * np.exp(-1j * omega)) ** 2
+               for pole, variance in zip(poles, variances))
+
+
+def flicker_block(poles, variances, white, state):
+    """Summed output of the sections for white draws (clocks, sections,
+    lanes), and their states after the block."""
+    total = np.zeros((white.shape[0], white.shape[2]))
+    state = np.array(state, dtype=float)
+    for section, (pole, variance) in enumerate(zip(poles, variances)):
+        filtered, final = signal.lfilter([math.sqrt(variance)], [1, -pole], white[:, section], axis=0,
+                                         zi=state[section][None, :])
+        total += filtered
+        state[section] = final[0]
+    return total, state
+
+
+def differenced(step, sign, previous):
+    """Dither of a block of signs (clocks, lanes): the step times half the
+    change of sign since the clock before, so 0 or the step with the new
+    sign."""
+    sign = np.asarray(sign, dtype=float)
+    return step * np.diff(np.vstack([np.atleast_2d(previous), sign]), axis=0) / 2
 
 
 def run(loop, stimulus, clocks):
@@ -128,6 +183,10 @@ def run(loop, stimulus, clocks):
     peaks = np.zeros((3, lanes))
     codes = np.empty((clocks, lanes), dtype=np.uint8)
     states = np.empty((3, BLOCK, lanes))
+    previous = np.ones((1, lanes))
+    poles, variances = flicker_sections(stimulus.flicker)
+    flicker_rng = [np.random.default_rng(int(seed) + FLICKER_SEED) for seed in stimulus.seeds]
+    flicker_state = np.zeros((poles.size, lanes))
 
     for start in range(0, clocks, BLOCK):
         count = min(BLOCK, clocks - start)
@@ -135,8 +194,14 @@ def run(loop, stimulus, clocks):
         u = stimulus.amplitude * np.sin(omega * n + stimulus.phase)
         u_half = stimulus.amplitude * np.sin(omega * (n + 0.5) + stimulus.phase)
         draws = np.stack([generator.standard_normal((count, 3)) for generator in generators], axis=1)
-        dither = stimulus.dither * np.where(draws[:, :, 2] > 0, 1.0, -1.0)
+        sign = np.where(draws[:, :, 2] > 0, 1.0, -1.0)
+        dither = differenced(stimulus.dither, sign, previous)
+        previous = sign[-1:]
         drive1 = loop.b * u + sigma1 * draws[:, :, 0]
+        if stimulus.flicker > 0:
+            white = np.stack([generator.standard_normal((count, poles.size)) for generator in flicker_rng], axis=2)
+            flicker, flicker_state = flicker_block(poles, variances, white, flicker_state)
+            drive1 += flicker
         drive3 = loop.b3 * u_half
         noise2 = sigma2 * draws[:, :, 1]
         direct = loop.feedforward * u + dither

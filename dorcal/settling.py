@@ -7,8 +7,9 @@ from pathlib import Path
 
 from dorcal import measure
 
-STEP = 5              # the packet comes at the fifth PH1D after reset
-EDGE_GUARD = 0.5e-9   # the end of a phase kicks the output
+STEP       = 5            # the packet comes at the fifth PH1D after reset
+EDGE_GUARD = 0.5e-9       # the end of a phase kicks the output
+RELEASE_S  = 0.405e-6     # reset release of the bench
 
 
 def first_phase(time, phase, after, level, count=1):
@@ -23,28 +24,32 @@ def first_phase(time, phase, after, level, count=1):
     return rises[0], falls[0]
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
-    level = float(os.environ.get("SIGNOFF_VDDD", "1.2")) / 2
-    release = 0.405e-6
-
+def settling_times(work, level, step=STEP, release=RELEASE_S):
+    """Settling time and window (start, stop) of integrators 1 and 2 from the
+    two records of a settling deck."""
     # integrator 1 from PH1D
     # The final value is read 0.5 ns before PH1E falls through half supply,
     # before the edge and the sampling switches of integrators 2 and 3 kick x1.
-    time, vectors = measure.read_wrdata(work / "settling1.dat", ["x1", "ph1d", "ph1e"])
-    start, _ = first_phase(time, vectors["ph1d"], release, level, STEP)
-    _, stop = first_phase(time, vectors["ph1e"], release, level, STEP)
+    time, vectors = measure.read_wrdata(Path(work) / "settling1.dat", ["x1", "ph1d", "ph1e"])
+    start, _ = first_phase(time, vectors["ph1d"], release, level, step)
+    _, stop = first_phase(time, vectors["ph1e"], release, level, step)
     stop -= EDGE_GUARD
-    int1 = measure.settle_time(time, vectors["x1"], start, stop)
+    first = (measure.settle_time(time, vectors["x1"], start, stop), stop - start)
 
     # integrator 2 from the start of phase 2
-    time, vectors = measure.read_wrdata(work / "settling2.dat", ["x2", "ph1d", "ph2", "ph2e"])
-    transfer, _ = first_phase(time, vectors["ph1d"], release, level, STEP)
+    time, vectors = measure.read_wrdata(Path(work) / "settling2.dat", ["x2", "ph1d", "ph2", "ph2e"])
+    transfer, _ = first_phase(time, vectors["ph1d"], release, level, step)
     start, _ = first_phase(time, vectors["ph2"], transfer, level)
     _, stop = first_phase(time, vectors["ph2e"], transfer, level)
     stop -= EDGE_GUARD
-    int2 = measure.settle_time(time, vectors["x2"], start, stop)
+    second = (measure.settle_time(time, vectors["x2"], start, stop), stop - start)
+    return first, second
 
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    level = float(os.environ.get("SIGNOFF_VDDD", "1.2")) / 2
+    (int1, _), (int2, _) = settling_times(work, level)
     print(f"settle_ns = {int1 * 1e9:.4g}")
     print(f"int2_settle_ns = {int2 * 1e9:.4g}")
     return 0

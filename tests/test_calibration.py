@@ -69,3 +69,17 @@ def test_dither_choice_rejects_missing_or_garbled_conditions():
         calibration.choose_dither([5.0, 3.0])
     with pytest.raises(MeasureError):
         calibration.choose_dither([np.nan, 3.0, 2.0])
+
+
+def square_codes(frequency, clocks=2 ** 16):
+    n = np.arange(clocks)
+    return np.where(np.sin(2 * np.pi * frequency * n / 16e6) > 0, 1, 0).astype(np.uint8)
+
+
+def test_band_matrix_passes_the_band_and_stops_low_frequencies():
+    inside = calibration.band_matrix(square_codes(20e3))[0, 0]
+    below = calibration.band_matrix(square_codes(2e3))[0, 0]
+    above = calibration.band_matrix(square_codes(400e3))[0, 0]
+    assert inside > 0.5
+    assert below < inside / 10
+    assert above < inside / 10

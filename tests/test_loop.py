@@ -78,3 +78,35 @@ def test_codes_out_of_range_fail():
 def test_output_of_codes_is_the_dac_level():
     codes = np.arange(16)
     assert loop.output(codes, loop.NOMINAL) == pytest.approx(2 * codes - 15)
+
+
+def test_differenced_dither_takes_zero_or_the_step_with_the_new_sign():
+    sign = np.array([[1.0], [1.0], [-1.0], [-1.0], [1.0]])
+    values = loop.differenced(2.0, sign, np.array([[1.0]]))
+    assert values[:, 0] == pytest.approx([0.0, 0.0, -2.0, 0.0, 2.0])
+
+
+def test_differenced_dither_has_no_dc():
+    sign = np.where(np.random.default_rng(3).standard_normal((100000, 1)) > 0, 1.0, -1.0)
+    values = loop.differenced(1.0, sign, np.ones((1, 1)))
+    assert abs(values.sum()) <= 1.0
+    assert np.mean(values ** 2) == pytest.approx(0.5, rel=0.02)
+
+
+def test_flicker_sections_follow_one_over_f():
+    frequency = np.logspace(2, 4, 21)
+    ratio = loop.flicker_density(1e-6, frequency) * frequency / 1e-6
+    assert np.all(np.abs(10 * np.log10(ratio)) < 1.0)
+
+
+def test_flicker_block_density_and_continuity():
+    from scipy import signal
+    poles, variances = loop.flicker_sections(1e-6)
+    white = np.random.default_rng(5).standard_normal((2 ** 20, poles.size, 1))
+    whole, _ = loop.flicker_block(poles, variances, white, np.zeros((poles.size, 1)))
+    first, state = loop.flicker_block(poles, variances, white[:2 ** 19], np.zeros((poles.size, 1)))
+    second, _ = loop.flicker_block(poles, variances, white[2 ** 19:], state)
+    assert np.concatenate([first, second]) == pytest.approx(whole)
+    frequency, density = signal.welch(whole[:, 0], fs=loop.CLOCK_HZ, nperseg=2 ** 16)
+    near = (frequency > 500) & (frequency < 4000)
+    assert np.mean(density[near] * frequency[near]) / 1e-6 == pytest.approx(1.0, rel=0.25)

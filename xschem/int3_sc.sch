@@ -147,25 +147,26 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} -200 500 0 0 {name=xd0p VDD=VDDD VSS=VSSD 
 C {lab_pin.sym} -260 480 0 0 {name=l94 sig_type=std_logic lab=dampn0}
 C {lab_pin.sym} -260 520 0 0 {name=l95 sig_type=std_logic lab=dsignn}
 C {lab_pin.sym} -140 500 0 1 {name=l96 sig_type=std_logic lab=dd0p}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CT0p model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CT0p model=cap_cmim w=3.67u l=3.67u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=l97 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 530 0 1 {name=l98 sig_type=std_logic lab=dd0p}
-T {dither 1, 2 and 4 levels at 1.2 V} 60 460 0 0 0.2 0.2 {}
+T {dither 1, 2 and 4 levels at 1.2 V, one level 12.5 mV a side (C VDDD = 25 mV x Cf3).} 60 440 0 0 0.2 0.2 {}
+T {Steps of 2, 4 and 8 levels drove y past 16 levels on the tone cases of the model.} 60 460 0 0 0.2 0.2 {}
 T {nor2 of the inverted enable and the inverted sign (the sign itself on the N side).} -260 380 0 0 0.2 0.2 {}
 T {An idle plate is held at VSSD to keep the digital supply off the summing nodes.} -260 400 0 0 0.2 0.2 {}
-T {Unit drive: the largest plate (0.17 pF) settles well within a phase.} -260 420 0 0 0.2 0.2 {}
+T {Unit drive: the largest plate (83 fF) settles well within a phase.} -260 420 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 500 0 0 {name=xd1p VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {lab_pin.sym} 40 480 0 0 {name=l99 sig_type=std_logic lab=dampn1}
 C {lab_pin.sym} 40 520 0 0 {name=l100 sig_type=std_logic lab=dsignn}
 C {lab_pin.sym} 160 500 0 1 {name=l101 sig_type=std_logic lab=dd1p}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CT1p model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CT1p model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 1 {name=l102 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 300 530 0 1 {name=l103 sig_type=std_logic lab=dd1p}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 500 0 0 {name=xd2p VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {lab_pin.sym} 340 480 0 0 {name=l104 sig_type=std_logic lab=dampn2}
 C {lab_pin.sym} 340 520 0 0 {name=l105 sig_type=std_logic lab=dsignn}
 C {lab_pin.sym} 460 500 0 1 {name=l106 sig_type=std_logic lab=dd2p}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CT2p model=cap_cmim w=10.49u l=10.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CT2p model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 1 {name=l107 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 600 530 0 1 {name=l108 sig_type=std_logic lab=dd2p}
 C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CFp model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
@@ -279,21 +280,21 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} -200 1600 0 0 {name=xd0n VDD=VDDD VSS=VSSD
 C {lab_pin.sym} -260 1580 0 0 {name=l189 sig_type=std_logic lab=dampn0}
 C {lab_pin.sym} -260 1620 0 0 {name=l190 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} -140 1600 0 1 {name=l191 sig_type=std_logic lab=dd0n}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CT0n model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CT0n model=cap_cmim w=3.67u l=3.67u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l192 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 0 1630 0 1 {name=l193 sig_type=std_logic lab=dd0n}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 1600 0 0 {name=xd1n VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {lab_pin.sym} 40 1580 0 0 {name=l194 sig_type=std_logic lab=dampn1}
 C {lab_pin.sym} 40 1620 0 0 {name=l195 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} 160 1600 0 1 {name=l196 sig_type=std_logic lab=dd1n}
-C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CT1n model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CT1n model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1570 0 1 {name=l197 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 300 1630 0 1 {name=l198 sig_type=std_logic lab=dd1n}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 1600 0 0 {name=xd2n VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {lab_pin.sym} 340 1580 0 0 {name=l199 sig_type=std_logic lab=dampn2}
 C {lab_pin.sym} 340 1620 0 0 {name=l200 sig_type=std_logic lab=DSIGN}
 C {lab_pin.sym} 460 1600 0 1 {name=l201 sig_type=std_logic lab=dd2n}
-C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CT2n model=cap_cmim w=10.49u l=10.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CT2n model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1570 0 1 {name=l202 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 600 1630 0 1 {name=l203 sig_type=std_logic lab=dd2n}
 C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=CFn model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}

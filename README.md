@@ -24,8 +24,10 @@ feedback, the integrators' capacitor branches, the 8-4-2-1 cap_cmim DAC, 15
 StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. A first cut of the
 calibration engine (SystemVerilog, rtl/) passes its reset test, and its flow
-does not finish yet. The loop model and its Python calibration engine are a first cut (design
-notes, section 8). The DAC layout is not built yet (see
+does not finish yet. The loop model takes its coefficients, dither steps and
+noise (kT/C and the OTAs' .noise runs, as estimates) from the netlist and
+block runs at its corner, and its Python calibration engine uses a
+differenced dither and a 10 to 40 kHz band (design notes, section 8). The DAC layout is not built yet (see
 `signoff/pending`).
 
 ## Ports
