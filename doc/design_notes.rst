@@ -1498,6 +1498,14 @@ with its scratch run and its figures.
    against 0.0008 to 0.0029 LSB for the lowpass. The quantization noise
    rises above 40 kHz, and the 1/f noise below 10 kHz. The bandpass from 10
    to 40 kHz was kept.
+5. Band shape. On the same records with 1/f noise, bandpasses of 8 to
+   50 kHz, 12 to 30 kHz, 15 to 45 kHz and 10 to 60 kHz, three and four
+   pole pairs, and decimation by 16 gave 0.0022 to 0.0027 LSB rms over the
+   twelve records, against 0.0023 LSB for the kept filter. The band's shape
+   no longer sets the error. The remaining 0.0015 to 0.0035 LSB comes from
+   OTA 1's white and 1/f noise over 2^20 clocks, because the same records
+   with the white noise alone gave 0.0007 to 0.0021 LSB. A quieter OTA 1 is
+   the next step.
 
 The engine now differs from the first cut in two ways, which the RTL engine
 must follow: the band filter is the bandpass of 8.2 in place of the 10 kHz
@@ -1513,29 +1521,59 @@ ss_hot with no mismatch, on the loaded build machine with two other
 whole-modulator runs going. Every figure is from the model on schematic
 block runs. SNDR rows are worst cases over the 24 cases.
 
-@@FIGURES@@
+============================== ========== ========== ==============
+Figure                         tt         ss_hot     Limit
+============================== ========== ========== ==============
+``sndr_db``                    67.00      65.28      at least 66
+``sndr_loss_db``               1.21       2.43       at most 1.5
+``converge_clocks``            1,033,904  1,033,984  at most 2^20
+``ideal_sndr_db``              67.73      67.01
+``uncalibrated_sndr_db``       48.02      48.03
+``ideal_loop_sndr_db``         65.79      65.25
+``weight_error_lsb``           0.0083     0.0039
+``search_distance_lsb``        0.00028    0.00029
+``condition_max``              9.36       4.14
+``gc``                         1.9970     1.9947
+``thermal_noise_dbfs``         -75.6      -74.6
+smallest dither step           1.00       0.90       levels
+bench time                     8.5 min    6.7 min
+============================== ========== ========== ==============
+
+At tt ``model_sndr``, ``model_sndr_loss`` and ``model_convergence`` are met,
+against 67.21 dB, 3.04 dB and 1,034,100 clocks for the first cut. At ss_hot
+``model_convergence`` is met and ``model_sndr`` and ``model_sndr_loss`` are
+missed by 0.7 and 0.9 dB, against 65.30 and 4.30 dB for the first cut. The
+worst case at both corners is the tone at 3.985 MHz, whose third harmonic
+folds to 4.045 MHz, inside the band. The largest weight error at tt (0.0083
+LSB) is the case with no input, judged at 4.0371 MHz, where it costs
+0.1 dB. The tones were 0.0008 to 0.0024 LSB off at tt and 0.0004 to
+0.0039 LSB at ss_hot, where the dither steps are 10 % smaller and OTA 1's
+noise is 0.9 dB higher. The three seeds of the 3.985 MHz case spread by
+1.7 dB at ss_hot, so the shortfall there is of the order of that spread. The
+ss_cold and ff_cold corners were not run on this version.
 
 8.5 Dither swing
 ----------------
 
 The bench prints the peaks of x1, x2 and y over every calibration record
 against the plan's range: 9.4 levels for x1 (16 mV a level a side), 3.75
-levels for x2 (40 mV a level) and 16 levels for y at the quantizer. This
-range is the plan's, not a simulation of the OTAs. Every case still exceeds
-it. At tt the tones at 1 level of the differenced dither give x1 8.9 to 9.3,
-x2 6.1 to 6.4 and y 15.4 to 15.8. The carrier at 2 levels (two seeds of
-three) gives x1 11.6, x2 6.8 and y 18.0, and no input and -20 dBFS at 4
-levels give x1 14.1 to 14.5, x2 7.9 to 8.3 and y 13.6 to 15.0. In the scratch runs of 8.3 the white sign at 4
-levels with no input gave x1 14.9, x2 9.9 and y 16.2 against x1 13.9, x2 7.9
-and y 13.5 for the differenced dither, so the change lowers the peaks but
-does not bring them in range. Without dither x2 already peaks at 4.1 levels
-at -3 dBFS. The range of x2, and of x1 for small inputs, must therefore grow
-before calibration runs within range, and the OTAs' real output range
-should come from a simulation of each OTA in its network.
+levels for x2 (40 mV a level) and 16 levels for y at the quantizer. This range
+is the plan's, not a simulation of the OTAs. Every case still exceeds it. At
+tt the tones at 1 level of the differenced dither give x1 8.9 to 9.3, x2 6.1
+to 6.4 and y 15.4 to 15.8. The carrier at 2 levels (two seeds of three) gives
+x1 11.6, x2 6.8 and y 18.0, and no input and -20 dBFS at 4 levels give x1 14.1
+to 14.5, x2 7.9 to 8.3 and y 13.6 to 15.0. In the scratch runs of 8.3 the
+white sign at 4 levels with no input gave x1 14.9, x2 9.9 and y 16.2 against
+x1 13.9, x2 7.9 and y 13.5 for the differenced dither, so the change lowers
+the peaks but does not bring them in range. Without dither x2 already peaks at
+4.1 levels at -3 dBFS. The range of x2, and of x1 for small inputs, must
+therefore grow before calibration runs within range, and the OTAs' real output
+range should come from a simulation of each OTA in its network.
 
-The dither capacitors of int3_sc were sized for 2, 4 and 8 levels at 1.2 V
-(41.7, 83.3 and 167 fF), twice the plan's steps, because the plate moves by
-VDDD on one side and the other, which gives C VDDD of differential charge.
+The dither capacitors of int3_sc gave 2, 4 and 8 levels at 1.2 V (41.7, 83.3
+and 167 fF), twice the plan's steps. An enabled plate moves its own side by
+VDDD, so a plate gives C VDDD of differential charge, and one level needs
+C VDDD = 25 mV x Cf3.
 They are now 3.67, 5.22 and 7.4 um squares (20.9, 41.7 and 83.3 fF), which
 the bench reads as 0.998, 2.001 and 3.999 levels at 1.2 V. The steps follow
 VDDD, so they are 10 % smaller at 1.08 V. With the differenced dither an
@@ -1546,11 +1584,24 @@ The comparators' rejection of that step is not checked yet.
 8.6 Run time
 ------------
 
-The tt run of 8.4 took 8.5 minutes: 0.54 for the dac deck, 0.76 for
-ota_loop, 1.05 for ota_noise, 4.35 for the short settling deck and 1.69 for
-the loop model and engine. The same settling deck took 3.3 minutes when it
-ran by hand beside fewer jobs, so the bench is above the plan's 5 minutes
-by about the settling deck. The SNDR cases take 1.7 minutes of it.
+The bench's time per part in the runs of 8.4 is given below, in minutes.
+Both ran beside two other whole-modulator runs on the build machine.
+
+============================== ========== ==========
+Part                           tt         ss_hot
+============================== ========== ==========
+dac deck                       0.54       0.49
+ota_loop deck                  0.76       0.28
+ota_noise deck                 1.05       0.23
+short settling deck            4.35       4.09
+loop model and engine          1.69       1.54
+whole bench                    8.5        6.7
+============================== ========== ==========
+
+The short settling deck took 3.3 minutes when it ran by hand beside fewer
+jobs, against 5.8 minutes for the bench's deck. The bench is still above
+the plan's 5 minutes, by about the settling deck, and the SNDR cases take
+1.5 to 1.7 minutes of it.
 
 8.7 Planted fault
 -----------------
