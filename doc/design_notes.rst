@@ -1516,41 +1516,42 @@ search, the record lengths, the condition test and the steps are unchanged.
 8.4 Figures
 -----------
 
-The figures below are from ``signoff sim`` runs of the model bench at tt and
-ss_hot with no mismatch, on the loaded build machine with two other
-whole-modulator runs going. Every figure is from the model on schematic
-block runs. SNDR rows are worst cases over the 24 cases.
+The figures below are from ``signoff sim`` runs of the model bench at the
+four corners with no mismatch, on the loaded build machine with two other
+whole-modulator runs going (tt and ss_hot one after the other, then ss_cold
+and ff_cold side by side). Every figure is from the model on schematic block
+runs. SNDR rows are worst cases over the 24 cases.
 
-============================== ========== ========== ==============
-Figure                         tt         ss_hot     Limit
-============================== ========== ========== ==============
-``sndr_db``                    67.00      65.28      at least 66
-``sndr_loss_db``               1.21       2.43       at most 1.5
-``converge_clocks``            1,033,904  1,033,984  at most 2^20
-``ideal_sndr_db``              67.73      67.01
-``uncalibrated_sndr_db``       48.02      48.03
-``ideal_loop_sndr_db``         65.79      65.25
-``weight_error_lsb``           0.0083     0.0039
-``search_distance_lsb``        0.00028    0.00029
-``condition_max``              9.36       4.14
-``gc``                         1.9970     1.9947
-``thermal_noise_dbfs``         -75.6      -74.6
-smallest dither step           1.00       0.90       levels
-bench time                     8.5 min    6.7 min
-============================== ========== ========== ==============
+============================== ========== ========== ========== ========== ==============
+Figure                         tt         ss_hot     ss_cold    ff_cold    Limit
+============================== ========== ========== ========== ========== ==============
+``sndr_db``                    67.00      65.28      66.31      66.32      at least 66
+``sndr_loss_db``               1.21       2.43       1.93       2.06       at most 1.5
+``converge_clocks``            1,033,904  1,033,984  1,033,952  1,034,000  at most 2^20
+``ideal_sndr_db``              67.73      67.01      67.94      68.25
+``uncalibrated_sndr_db``       48.02      48.03      48.04      48.06
+``ideal_loop_sndr_db``         65.79      65.25      66.12      66.09
+``weight_error_lsb``           0.0083     0.0039     0.0039     0.0049
+``search_distance_lsb``        0.00028    0.00029    0.00036    0.00035
+``condition_max``              9.36       4.14       4.11       6.74
+``gc``                         1.9970     1.9947     1.9972     1.9977
+``thermal_noise_dbfs``         -75.6      -74.6      -77.1      -76.4
+smallest dither step           1.00       0.90       0.90       1.10       levels
+bench time                     8.5 min    6.7 min    6.0 min    5.8 min
+============================== ========== ========== ========== ========== ==============
 
-At tt ``model_sndr``, ``model_sndr_loss`` and ``model_convergence`` are met,
-against 67.21 dB, 3.04 dB and 1,034,100 clocks for the first cut. At ss_hot
-``model_convergence`` is met and ``model_sndr`` and ``model_sndr_loss`` are
-missed by 0.7 and 0.9 dB, against 65.30 and 4.30 dB for the first cut. The
-worst case at both corners is the tone at 3.985 MHz, whose third harmonic
-folds to 4.045 MHz, inside the band. The largest weight error at tt (0.0083
-LSB) is the case with no input, judged at 4.0371 MHz, where it costs
-0.1 dB. The tones were 0.0008 to 0.0024 LSB off at tt and 0.0004 to
-0.0039 LSB at ss_hot, where the dither steps are 10 % smaller and OTA 1's
-noise is 0.9 dB higher. The three seeds of the 3.985 MHz case spread by
-1.7 dB at ss_hot, so the shortfall there is of the order of that spread. The
-ss_cold and ff_cold corners were not run on this version.
+``model_convergence`` is met at the four corners, and ``model_sndr`` at tt,
+ss_cold and ff_cold. ``model_sndr`` is missed at ss_hot by 0.7 dB, and
+``model_sndr_loss`` is met at tt and missed at the other three by 0.4 to
+0.9 dB. The first cut gave 67.21, 65.30, 66.67 and 67.88 dB and losses of
+3.04, 4.30, 3.40 and 2.44 dB, without OTA noise. The worst SNDR at every
+corner is the tone at 3.985 MHz, whose third harmonic folds to 4.045 MHz,
+inside the band. The largest weight error at tt (0.0083 LSB) is the case
+with no input, judged at 4.0371 MHz, where it costs 0.1 dB. The tones were
+0.0008 to 0.0024 LSB off at tt and 0.0004 to 0.0039 LSB at ss_hot, where the
+dither steps are 10 % smaller and OTA 1's noise is 0.9 dB higher. The three
+seeds of the 3.985 MHz case spread by 1.7 dB at ss_hot, so the shortfall
+there is of the order of that spread.
 
 8.5 Dither swing
 ----------------
@@ -1585,23 +1586,23 @@ The comparators' rejection of that step is not checked yet.
 ------------
 
 The bench's time per part in the runs of 8.4 is given below, in minutes.
-Both ran beside two other whole-modulator runs on the build machine.
+Every run went beside two other whole-modulator runs on the build machine.
 
-============================== ========== ==========
-Part                           tt         ss_hot
-============================== ========== ==========
-dac deck                       0.54       0.49
-ota_loop deck                  0.76       0.28
-ota_noise deck                 1.05       0.23
-short settling deck            4.35       4.09
-loop model and engine          1.69       1.54
-whole bench                    8.5        6.7
-============================== ========== ==========
+============================== ========== ========== ========== ==========
+Part                           tt         ss_hot     ss_cold    ff_cold
+============================== ========== ========== ========== ==========
+dac deck                       0.54       0.49       0.37       0.37
+ota_loop deck                  0.76       0.28       0.44       0.41
+ota_noise deck                 1.05       0.23       0.69       0.64
+short settling deck            4.35       4.09       3.44       3.31
+loop model and engine          1.69       1.54       1.03       1.03
+whole bench                    8.5        6.7        6.0        5.8
+============================== ========== ========== ========== ==========
 
 The short settling deck took 3.3 minutes when it ran by hand beside fewer
 jobs, against 5.8 minutes for the bench's deck. The bench is still above
 the plan's 5 minutes, by about the settling deck, and the SNDR cases take
-1.5 to 1.7 minutes of it.
+1.0 to 1.7 minutes of it.
 
 8.7 Planted fault
 -----------------
@@ -1610,9 +1611,10 @@ The fault int2_large_feedback draws integrator 2's feedback capacitors as
 17.28 um squares in place of 16.28 um (tests/faults/int2_large_feedback.patch).
 Cf2 is then 12.6 % large and g c falls to 1.78, which moves the resonator
 below the band. No block bench has a row on Cf2, so the fault is aimed at
-the model bench's ``model_sndr`` row. Planted by hand in a copy of the
-project and run with ``signoff sim`` at tt, it gave the figures below, against
-the clean run of 8.4.
+the model bench's ``model_convergence`` row, which the clean copy meets at
+the four corners. Planted by hand in a copy of the project and run with
+``signoff sim`` at tt, it gave the figures below, against the clean run of
+8.4.
 
 ============================== ============ ============
 Figure                         Clean        Fault
@@ -1623,6 +1625,8 @@ NTF zero                       3.997 MHz    3.712 MHz
 ``converge_clocks``            1,033,904    1,984,144
 ============================== ============ ============
 
-Both ``model_sndr`` and ``model_convergence`` are missed under the fault and
-met on the clean copy at tt. The faults check of the sign-off was not run
-here, because it runs the model bench at four corners twice.
+The condition test failed on a record, so the engine recorded again, and
+``model_convergence`` and ``model_sndr`` are both missed. ``model_sndr`` is
+not the fault's row, because the clean copy misses it at ss_hot. The faults
+check of the sign-off was not run here, because it runs the model bench at
+four corners twice.

@@ -122,9 +122,9 @@ not yet built stands in ``signoff/pending`` until that part exists.
        from the exact solution. The weight error came from the dither's and
        OTA 1's 1/f noise in the band, not from the search, which ends within
        0.0003 LSB of the exact solution. A differenced dither and a 10 to
-       40 kHz band brought the loss to 1.21 dB at tt and 2.43 dB at ss_hot,
-       where OTA 1's noise still limits it (design notes, sections 8.3 and
-       8.4).
+       40 kHz band brought the loss to 1.21 dB at tt and 1.93 to 2.43 dB at
+       the other corners, where OTA 1's noise still limits it (design notes,
+       sections 8.3 and 8.4).
    * - R14
      - The plan's GBW leaves integrator 1 unsettled at the end of phase 1.
      - Moderate
@@ -134,10 +134,10 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - The model's run time in plain Python.
      - Moderate
      - Tones and seeds batched along one numpy axis.
-     - The model bench's recorded time: 8.5 minutes at tt and 6.7 at ss_hot
-       on the loaded machine, 1.5 to 1.7 of them for the loop model and
-       engine and 4.1 to 4.4 for the model's short settling deck, against the
-       plan's 5 minutes (design notes, section 8.6).
+     - The model bench's recorded time: 5.8 to 8.5 minutes a corner on the
+       loaded machine, 1.0 to 1.7 of them for the loop model and engine and
+       3.3 to 4.4 for the model's short settling deck, against the plan's
+       5 minutes (design notes, section 8.6).
    * - R16
      - RSTN released between the start of phase 1 and PH1D integrates the
        input against the reset code.
