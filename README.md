@@ -25,7 +25,10 @@ StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. A first cut of the
 calibration engine (SystemVerilog, rtl/) passes its reset test and its logic
 bench, which checks it word for word against a bit-exact model on streams of
-the loop model, and its flow does not finish yet. The loop model and its Python calibration engine are a first cut (design
+the loop model, and its flow does not finish yet. The loop model takes its
+coefficients, dither steps and noise (kT/C and the OTAs' .noise runs, as
+estimates) from the netlist and block runs at its corner, and its Python
+calibration engine uses a differenced dither and a 10 to 40 kHz band (design
 notes, section 8). The DAC layout is not built yet (see
 `signoff/pending`).
 
