@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlists test typical crossings clean logic calibration flow
+.PHONY: netlists test typical crossings plots clean logic calibration flow
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,12 @@ test: netlists
 
 typical: netlists
 	signoff sim benches/typical.toml modulator --corner tt --samples 0 --out build/typical
+
+# The datasheet's curves: a model run at tt, and the codes of the last
+# make typical, which takes about 2 hours and is not run again here.
+plots: netlists
+	signoff sim signoff/dorcal.toml model --corner tt --samples 0 --out build/plots/model
+	python3 -m dorcal.plots build/plots/model/spec/model/tt build/typical/spec/modulator/tt doc/plots
 
 # Each block bench once at every crossing, then the whole modulator at the
 # hottest fast one. A failed bench does not stop the others; make fails at

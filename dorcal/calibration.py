@@ -55,8 +55,9 @@ def condition(matrix):
 # ------------------------------------------------------------------------------
 @dataclass
 class Search:
-    words:  np.ndarray            # 15-bit weight words, LSB first
-    trials: int
+    words:   np.ndarray           # 15-bit weight words, LSB first
+    trials:  int
+    history: list                 # (trial, words) at every accepted move
 
     @property
     def weights(self):
@@ -78,6 +79,7 @@ def search(matrix, start=(1, 2, 4)):
 
     best = power(words)
     trials = 0
+    history = [(0, words.copy())]
     step = FIRST_STEP
     while step >= 1:
         moved = True
@@ -91,9 +93,10 @@ def search(matrix, start=(1, 2, 4)):
                     trial = power(candidate)
                     if trial < best:
                         words, best, moved = candidate, trial, True
+                        history.append((trials, words.copy()))
                         break
         step //= 2
-    return Search(words=words, trials=trials)
+    return Search(words=words, trials=trials, history=history)
 
 
 def exact(matrix):

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # model.py    loop model and calibration with block figures
 # ------------------------------------------------------------------------------
+import json
 import math
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 from time import monotonic
 
@@ -420,8 +421,11 @@ def calibrate(lp, weights, noise, cases, seeds, levels):
     results = []
     for lane in range(count):
         found = calibration.search(matrices[lane])
+        recorded = int(clocks[lane])
         clocks[lane] += found.trials * calibration.CLOCKS_PER_TRIAL
         results.append({
+            "recorded": recorded,
+            "history": found.history,
             "weights": found.weights,
             "exact": calibration.exact(matrices[lane]),
             "condition": calibration.condition(matrices[lane]),
@@ -561,6 +565,19 @@ def report(blocks, lp, budget, unit, noise, lanes, results, minutes):
         print(f"{name}_minutes = {value:.3g}")
 
 
+def save_run(path, lp, weights, noise, lanes, results):
+    """Loop, DAC weights, noise and each case's search, for the datasheet's
+    curves."""
+    cases = [{"case": case[0], "seed": seed, "recorded": result["recorded"],
+              "weights": result["weights"].tolist(), "sndr_db": result["sndr"],
+              "history": [[trial, words.tolist()] for trial, words in result["history"]]}
+             for (case, seed), result in zip(lanes, results)]
+    data = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "loop": asdict(lp),
+            "weights": np.asarray(weights).tolist(), "sigma": list(noise[:2]),
+            "flicker": noise[2], "cases": cases}
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -622,6 +639,7 @@ def main():
         results = judge(lp, weights, noise, lanes, results)
         minutes["model"] = (monotonic() - began) / 60
         report(blocks, lp, budget, unit, noise, lanes, results, minutes)
+        save_run(work / "loop.json", lp, weights, noise, lanes, results)
     except MeasureError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

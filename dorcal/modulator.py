@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dorcal import measure
+from dorcal import loop, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["integrator1.sp", "integrator2.sp", "integrator3.sp", "quantizer.sp", "dorcal.sp"]
@@ -27,6 +27,7 @@ COUNTED      = 400
 ANALYSED     = 320
 SOURCE_OHM   = 50.0
 REFERENCE_OHM = 10.0
+MODEL_SEED   = 5
 
 REFERENCES = {"vrefp": 0.90, "vrefn": 0.10, "vcm": 0.30, "vcmi": 0.25, "vqp": 0.50, "vqn": 0.10}
 SUPPLIES = ["vdd", "vddd"]
@@ -136,6 +137,22 @@ def figures(data, release, vddd, clocks=COUNTED):
     return result, code
 
 
+def model_tone_error_db(work, header, netlist, vddd, temperature, phase, clocks):
+    """Recovered tone of the loop model over the same clocks, on parameters
+    from its own block runs at this corner."""
+    folder = work / "model"
+    folder.mkdir(exist_ok=True)
+    blocks, _ = model.block_runs(folder, header, netlist, vddd, temperature)
+    lp = model.build_loop(blocks, model.comparator_offsets())
+    _, _, sigma, flicker = model.noise_budget(blocks, lp, blocks.stages)
+    stimulus = loop.Stimulus(amplitude=model.amplitude(TONE_DBFS), frequency=TONE_HZ, phase=phase,
+                             dither=0.0, weights=blocks.weights, seeds=[MODEL_SEED], sigma=sigma,
+                             flicker=flicker)
+    codes, _ = loop.run(lp, stimulus, clocks)
+    levels = measure.code_to_level(codes[0])
+    return measure.tone_error_db(levels, TONE_DBFS, TONE_HZ / CLOCK_HZ, clocks - ANALYSED)
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     clocks = int(os.environ.get("DORCAL_CLOCKS", COUNTED))
@@ -155,6 +172,16 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     result, code = figures(work / "modulator.dat", release, vddd, clocks)
     np.savetxt(work / "codes.txt", code, fmt="%d")
+
+    # The model's tone starts near the phase the input has one clock after release.
+    phase = 2 * np.pi * TONE_HZ * (release + 0.75 / CLOCK_HZ) % (2 * np.pi)
+    try:
+        model_db = model_tone_error_db(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                       vddd, float(os.environ["SIGNOFF_TEMP"]), phase, clocks)
+    except measure.MeasureError as error:
+        print(f"model run failed: {error}", file=sys.stderr)
+        return 1
+    result["model_gap_db"] = model_db - result["tone_error_db"]
     print("codes " + " ".join(str(value) for value in code))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
