@@ -9,7 +9,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlists test typical clean logic calibration flow
+MAGIC    := magic -dnull -noconsole \
+            -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: netlists layout test typical clean logic calibration flow
 
 netlists: $(NETLISTS)
 
@@ -18,19 +21,31 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) $<
 	@test -s $@
 
+# ------------------------------------------------------------------------------
+# Drawn DAC core
+# ------------------------------------------------------------------------------
+layout: build/gds/dac_core.gds
+
+build/gds/dac_core.gds: layout/dac_core.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) $< > build/gds/dac_core.log 2>&1 || { tail -20 build/gds/dac_core.log; exit 1; }
+	@test -s $@
+
 clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
 # Tests and runs
 # ------------------------------------------------------------------------------
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/dac.toml
 	signoff run signoff/dorcal.toml
 
-typical: netlists
+typical: netlists layout
 	signoff sim benches/typical.toml modulator --corner tt --samples 0 --out build/typical
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@ dac bench: bit weights and full-scale charge of the feedback DAC
 * ------------------------------------------------------------------------------
 * dac.sp    bit weights and full-scale charge of the DAC
 * ------------------------------------------------------------------------------
+.include ../spice/dac.sp
 
 * ------------------------------------------------------------------------------
 * Supply and references

@@ -1,4 +1,5 @@
 * Dorcal settling of integrators 1 and 2 after their largest charge packets
+.include ../spice/dac.sp
 .include ../spice/integrator1.sp
 .include ../spice/integrator2.sp
 .include ../spice/integrator3.sp

@@ -1449,3 +1449,117 @@ at -20 dBFS two levels left it at 13 to 15. The range of x2 and y, or the
 dither's shaping, must therefore change before calibration can run within
 range. The model leaves the states unclipped, so its figures hold for OTAs
 that swing that far.
+
+9 DAC layout
+============
+
+The DAC is split into two leaf cells. ``dac_core`` holds the 60 cap_cmim half
+units of both sides and the sg13_lv top-plate and bottom-plate switches, and is
+drawn by ``layout/dac_core.tcl`` in Magic (``make layout``). ``dac_drivers``
+holds the kit standard cells that drive the switches and stays schematic.
+spice/dac.sp joins them as subcircuit ``dac`` with the old ports. Flattened,
+the new netlist has the same 130 devices on the same nets as the old ``dac``
+cell, less the two 30 fF cap_cpara top-plate wire loads (``Cw_p`` and ``Cw_n``
+of the old schematic), which the extraction replaces.
+
+9.1 Floorplan
+-------------
+
+The array is 15 columns by 7 rows of 3.6 um square half units at a pitch of
+8.2 um by 5.6 um. The P side takes columns 1 to 6 and the N side columns 8 to
+13, five rows each, and a ring of dummies surrounds both. Every dummy has its
+top plate jumped to its own bottom plate, and the dummies' Metal5 is joined
+into one ring that is tied to VSSD through a substrate tap, so LVS drops them.
+The units of each side are placed as in the table below (top row first). Each
+bit is point-symmetric about the centre of its side, and bits 1 to 3 are so in
+each group (a precharged to VREFP, b to VREFN) too. The script refuses a plan
+whose bits are not.
+
+====== ====== ====== ====== ====== ======
+Col 0  Col 1  Col 2  Col 3  Col 4  Col 5
+====== ====== ====== ====== ====== ======
+3a     3b     2a     2b     3a     3b
+3b     2b     1b     1a     2a     3a
+3a     3b     0a     0b     3b     3a
+3a     2a     1a     1b     2b     3b
+3b     3a     2b     2a     3b     3a
+====== ====== ====== ====== ====== ======
+
+Every active unit has the same bottom-plate lead. A Metal5 tab leaves the
+plate to the right and crosses the column's channel of five Metal4 leads, one
+for each row, and a via lands it on the lead of its own row. All 60 leads run
+the same length, from below the buses to the top active row, and end on one of
+16 Metal3 buses (bit and group for each side) by a via. A lead therefore
+crosses the same tabs and buses whatever its unit, and only the positions of
+its two vias differ. Each top plate reaches a TopMetal2 sheet over its side by
+one TopVia2 on its own contact, so the top-plate leads are identical as well.
+The sheet lies about 4 um above the leads.
+
+Below the buses, each bus drops in Metal2 to its own switch pair: the PMOS to
+VREFP and the NMOS to VREFN, in one row under the side that they serve. The
+schematic's fingers are drawn as parallel single-finger devices, which LVS
+merges. The generator's Metal2 on a 0.5 um finger comes within 0.12 um of its
+gate pad, so the bit-0 NMOS fingers are drawn without it and reach Metal2
+above their diffusion. The top-plate switches (two fingers of 3 um each) sit
+above the middle dummy column, where the two sides share PH2 and VCMI, and
+each sheet steps down to them through a via stack. Every port is labelled on
+Metal3 in the top cell, the supplies on their tap strips.
+
+9.2 Checks
+----------
+
+``signoff run signoff/dac.toml`` judges the core alone. The results of the
+run at the commit that adds this section are given below.
+
+============================== ==========================================
+Check                          Result
+============================== ==========================================
+DRC, kit KLayout deck          no violation
+LVS                            96 devices and 41 ports match
+Size                           130.9 um by 64.6 um
+Extraction                     capacitance only
+============================== ==========================================
+
+The extracted wiring capacitance from each top plate to the bottom plates of
+a bit is given below, for the P side (the N side agrees within 0.001 fF). The
+inner units gain about 0.05 fF more than the outer ones, because the plates
+of their neighbours are top plates where the ring's are ground.
+
+===== ============ ============ ============
+Bit   Half units   Wiring (fF)  A half unit
+===== ============ ============ ============
+0     2            1.100        0.550
+1     4            2.104        0.526
+2     8            4.172        0.522
+3     16           8.064        0.504
+===== ============ ============ ============
+
+Each top plate also has 15.7 fF to VSSD, 2.0 fF to its output and 1.8 fF to
+VCMI, and the two top plates have 0.008 fF between them. A TopMetal2 sheet
+that also covered the dummy ring was tried, and the spread between bits grew
+to 0.059 fF a half unit with 1.3 fF between the two top plates, so it was not
+kept.
+
+9.3 Weights before and after extraction
+---------------------------------------
+
+The dac bench at tt, nominal, gives the figures below on the old schematic
+with its 30 fF wire loads and on the extracted core
+(``signoff sim signoff/dorcal.toml dac --corner tt --samples 0``).
+
+=================== ============= ==============
+Figure              Schematic     Extracted core
+=================== ============= ==============
+bit0_error_pct      0.0012        0.175
+bit1_error_pct      0.00042       0.055
+bit2_error_pct      0.000027      0.033
+bit3_error_pct      -0.00027      -0.052
+weight_error_pct    0.0012        0.175
+charge_ratio        0.9973        1.0231
+settle_pct          0.0010        0.0010
+=================== ============= ==============
+
+The bit-0 error of 0.175 % is the wiring spread of 9.2. The full-scale charge
+rises by 2.6 % against the input branch, since each half unit gains about
+0.5 fF of wiring on 22.2 fF. The model reads both the weights and this charge
+ratio from the same deck, so its loop figures now take the extracted array.

@@ -12,7 +12,7 @@ import numpy as np
 from dorcal import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["integrator1.sp", "integrator2.sp", "integrator3.sp", "quantizer.sp", "dorcal.sp"]
+LEVELS = ["dac.sp", "integrator1.sp", "integrator2.sp", "integrator3.sp", "quantizer.sp", "dorcal.sp"]
 
 # ------------------------------------------------------------------------------
 # Bench settings

@@ -25,8 +25,20 @@ StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. A first cut of the
 calibration engine (SystemVerilog, rtl/) passes its reset test, and its flow
 does not finish yet. The loop model and its Python calibration engine are a first cut (design
-notes, section 8). The DAC layout is not built yet (see
-`signoff/pending`).
+notes, section 8).
+
+The DAC's capacitor array and switches (cell `dac_core`) are drawn
+common-centroid by the Magic script layout/dac_core.tcl, which `make layout`
+runs, and every bench simulates their capacitance-only extraction (design
+notes, section 9). The picture below shows the drawn core, 130.9 um by
+64.6 um: the P and N arrays in a ring of dummies, their buses and switch row
+underneath, and the top-plate switches above.
+
+![Drawn DAC core](layout/dac_core.png)
+
+Every other block stays schematic only: bias, the three OTAs, the
+integrators' capacitor branches, the DAC drivers, the comparators, the flash
+clocking, the ladder, the encoder and the clock generator.
 
 ## Ports
 
@@ -53,7 +65,8 @@ minutes on the 8-core build machine), worst case over the four corners (tt,
 ss_hot, ss_cold, ff_cold) unless the row says otherwise. The transistor
 figures are from the schematic, simulated in ngspice with the kit's models,
 and the model rows from the Python loop model fed by block runs on the
-schematic. None is from an extracted layout yet.
+schematic. None is from an extracted layout, because the DAC core was
+drawn after that run; its own figures follow the table.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -116,7 +129,8 @@ The following folders hold the design.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as xschem schematics |
-| spice | the levels above as hand-written SPICE (integrator1 to 3, quantizer, dorcal) |
+| spice | the levels above as hand-written SPICE (dac, integrator1 to 3, quantizer, dorcal) |
+| layout | the Magic script that draws the DAC core, and the script of its picture |
 | benches | ngspice testbenches, one for each group of rows |
 | dorcal | measurement code, the whole-modulator bench command, and the loop model with its calibration engine |
 | rtl | calibration engine in SystemVerilog, with its Icarus testbenches in rtl/tb |
