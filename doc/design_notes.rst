@@ -1457,10 +1457,11 @@ The DAC is split into two leaf cells. ``dac_core`` holds the 60 cap_cmim half
 units of both sides and the sg13_lv top-plate and bottom-plate switches, and is
 drawn by ``layout/dac_core.tcl`` in Magic (``make layout``). ``dac_drivers``
 holds the kit standard cells that drive the switches and stays schematic.
-spice/dac.sp joins them as subcircuit ``dac`` with the old ports. Flattened,
-the new netlist has the same 130 devices on the same nets as the old ``dac``
-cell, less the two 30 fF cap_cpara top-plate wire loads (``Cw_p`` and ``Cw_n``
-of the old schematic), which the extraction replaces.
+spice/dac.sp joins them as subcircuit ``dac`` with the old ports. Flattened
+to kit devices and standard cells, the new netlist holds the same 130
+elements on the same nets as the old ``dac`` cell. Only the two 30 fF
+cap_cpara top-plate wire loads of the old schematic (``Cw_p`` and ``Cw_n``)
+are gone, because the extraction replaces them.
 
 9.1 Floorplan
 -------------
@@ -1508,17 +1509,27 @@ Metal3 in the top cell, the supplies on their tap strips.
 9.2 Checks
 ----------
 
-``signoff run signoff/dac.toml`` judges the core alone. The results of the
-run at the commit that adds this section are given below.
+``signoff run signoff/dac.toml`` judges the core alone, with the drivers'
+netlist read as a fixture of the dac deck. The results of the run at the
+commit that adds this section are given below (SIGNOFF PASS, 9.4 minutes on
+two cores, of which the 40 mismatch samples took 9.3).
 
 ============================== ==========================================
 Check                          Result
 ============================== ==========================================
 DRC, kit KLayout deck          no violation
 LVS                            96 devices and 41 ports match
-Size                           130.9 um by 64.6 um
-Extraction                     capacitance only
+Area                           8,451 um2 (130.9 um by 64.6 um)
+Extraction                     capacitance only, 710 fF of wiring in all
+dac_weight_error, 3 sigma      0.553 % (at most 1 %), 40 samples at tt
+Planted fault dac_bus_index    caught by LVS
 ============================== ==========================================
+
+The 40 samples range from -0.159 % to 0.553 % as mean less and plus 3 sigma,
+so the mean is 0.197 % and sigma 0.119 %. The schematic gave 0.51 % in the
+last CI run before the layout. The fault patch transposes bit and group in
+each unit's bus index, and LVS then finds 12 bottom-plate groups where the
+schematic has 16.
 
 The extracted wiring capacitance from each top plate to the bottom plates of
 a bit is given below, for the P side (the N side agrees within 0.001 fF). The

@@ -85,6 +85,17 @@ drawn after that run; its own figures follow the table.
 | Integrator 2 settling, project row | at most 26 ns | 23.6 ns | ss_hot |
 | Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.05, 8.19 mV | 40 samples at tt |
 
+The drawn DAC core is judged on its own by `signoff run signoff/dac.toml`
+(SIGNOFF PASS, 9.4 minutes on two cores), with the results below. The same
+row in signoff/dorcal.toml now runs on the extracted core too.
+
+| Check | Limit | Result |
+|---|---|---|
+| DRC, kit KLayout deck | no violation | no violation |
+| LVS | match | 96 devices and 41 ports match |
+| DAC worst bit-weight error, 3 sigma (extracted) | at most 1 % | 0.553 %, 40 samples at tt |
+| Planted fault dac_bus_index | caught | caught by LVS |
+
 The whole-modulator rows (tone, overload, power, and the project rows
 code_delay and dac_margin) are not met in CI. The loop is 1,085 transistors,
 after three recorded rounds of cuts (design notes, sections 6.2, 6.3 and 6.5),
@@ -101,17 +112,19 @@ in `signoff/pending` with that reason, as do the parts not built yet.
 
 ## Use
 
-On a fresh machine of the project's kind (ngspice, xschem, signoff and the
-IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
+On a fresh machine of the project's kind (ngspice, xschem, Magic, netgen,
+KLayout, signoff and the IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and
+pip:
 
     python3 -m pip install -r requirements.txt
     make typical        # whole modulator at typical: prints the codes and its figures
     make test           # measurement tests, then the whole sign-off
 
-`make test` is what CI runs. It netlists every xschem cell, runs the pytest
-cases of the measurement code, prints `signoff/pending` and runs
-`signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
-`.ci/run` on a fresh clone took 65 minutes, of which the seven whole-modulator
+`make test` is what CI runs. It netlists every xschem cell, draws the DAC
+core (`make layout`, about 2 s), runs the pytest cases of the measurement
+code, prints `signoff/pending` and runs `signoff run signoff/dac.toml` and
+`signoff run signoff/dorcal.toml`. Before the DAC core was drawn, the whole of
+`.ci/run` on a fresh clone took 65 minutes on the 8-core build machine, of which the seven whole-modulator
 runs took 45 side by side, each stopped at the bench's limit. `make typical` runs the modulator
 bench at tt through benches/typical.toml, the same configuration with four
 times its time-outs, because one run takes about 2 hours. It prints the codes
