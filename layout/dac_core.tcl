@@ -291,7 +291,7 @@ for {set k 0} {$k < 8} {incr k} {
     set name [lindex {Mout_p Mout_p Mcm_p Mcm_p Mcm_n Mcm_n Mout_n Mout_n} $k]
     place $nmos_top ${name}_[expr {$k % 2}] $c [expr {$t_bottom + 1.5 - 0.095}]
 
-    # left strip: OUTP, top_p, top_p, VCMI for k = 0..7 in pairs; right the rest
+    # the strip on the upper bars (OUTP, VCMI, OUTN); the other one is the top plate
     set upper [lindex {left left right right left left right right} $k]
     foreach strip {left right} offset {-0.34 0.34} {
         set level [expr {$strip == $upper ? 0.9 : 0.3}]
@@ -313,6 +313,8 @@ pin PH1D m3 [expr {[switch_x 0] - 0.1}] [expr {$t_bottom - 1.2}] [expr {[switch_
 pin OUTP m3 [expr {[switch_x 0] - 0.44}] [expr {$t_top + 0.9}] [expr {[switch_x 1] - 0.24}] [expr {$t_top + 1.2}]
 pin VCMI m3 [expr {[switch_x 2] + 0.24}] [expr {$t_top + 0.9}] [expr {[switch_x 5] - 0.24}] [expr {$t_top + 1.2}]
 pin OUTN m3 [expr {[switch_x 6] + 0.24}] [expr {$t_top + 0.9}] [expr {[switch_x 7] + 0.44}] [expr {$t_top + 1.2}]
+
+# substrate tap, joined to VSSD through the substrate
 rect psd [expr {[switch_x 0] - 1.5}] [expr {$t_bottom - 2.2}] [expr {[switch_x 7] + 1.5}] [expr {$t_bottom - 1.7}]
 rect psc [expr {[switch_x 0] - 1.3}] [expr {$t_bottom - 2.13}] [expr {[switch_x 7] + 1.3}] [expr {$t_bottom - 1.77}]
 
@@ -325,7 +327,7 @@ proc side_rect {layer sx direction a1 y1 a2 y2} {
 }
 
 set sy [expr {$t_top + 0.45}]
-foreach {side first direction} {p 1 -1 n 8 1} {
+foreach {side direction} {p -1 n 1} {
     set sx [expr {$side == "p" ? [switch_x 0] - 2.8 : [switch_x 7] + 2.8}]
     set inner [expr {$side == "p" ? [switch_x 3] - 0.24 : [switch_x 4] + 0.24}]
     rect m3 [expr {min($sx, $inner)}] [expr {$t_top + 0.3}] [expr {max($sx, $inner)}] [expr {$t_top + 0.6}]
