@@ -1574,3 +1574,25 @@ The bit-0 error of 0.175 % is the wiring spread of 9.2. The full-scale charge
 rises by 2.6 % against the input branch, since each half unit gains about
 0.5 fF of wiring on 22.2 fF. The model reads both the weights and this charge
 ratio from the same deck, so its loop figures now take the extracted array.
+
+Two benches of signoff/dorcal.toml were run again at tt, nominal, on the
+extracted core (``signoff sim signoff/dorcal.toml BENCH --corner tt
+--samples 0``). The settling bench gave 14.1 ns for integrator 1 and 14.6 ns
+for integrator 2. The model bench, with a = 1.026, gave the figures below
+against its tt column in 8.3.
+
+======================= ============= ==============
+Figure                  Schematic     Extracted core
+======================= ============= ==============
+``sndr_db``             67.21         66.87
+``sndr_loss_db``        3.04          3.50
+``converge_clocks``     1,034,100     2,000,496
+``weight_error_lsb``    0.0025        0.0025
+``condition_max``       6.38          5.40
+======================= ============= ==============
+
+The case at -20 dBFS with seed 1 passed the condition test on its pre-record,
+failed it on the record and was recorded again, so ``model_convergence`` is
+missed at tt (limit 2^20 clocks). The worst SNDR is the case at -20 dBFS with
+seed 3. The other corners and the whole-modulator rows were not run on the
+extracted core.

@@ -96,6 +96,11 @@ row in signoff/dorcal.toml now runs on the extracted core too.
 | DAC worst bit-weight error, 3 sigma (extracted) | at most 1 % | 0.553 %, 40 samples at tt |
 | Planted fault dac_bus_index | caught | caught by LVS |
 
+The extracted core raises the DAC's full-scale charge by 2.6 % against the
+input branch. A model run at tt on it needed a second calibration record in
+one case (2,000,496 clocks against 1,048,576), so the model's convergence row
+is missed there (design notes, section 9.3).
+
 The whole-modulator rows (tone, overload, power, and the project rows
 code_delay and dac_margin) are not met in CI. The loop is 1,085 transistors,
 after three recorded rounds of cuts (design notes, sections 6.2, 6.3 and 6.5),
