@@ -106,7 +106,7 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Identical leads and dummies; each bit's signed error is printed.
      - ``dac_weight_error`` on the extracted array, in signoff/dac.toml
        and in every bench of signoff/dorcal.toml. The drawn array's wiring
-       gives the LSB 0.050 fF a half unit more than the MSB, 0.175 % of
+       gives the LSB 0.046 fF a half unit more than the MSB, 0.175 % of
        bit-weight error at tt (design notes, section 9).
    * - R12
      - Weights cannot be identified for small inputs or an exact carrier.
