@@ -1743,45 +1743,150 @@ The comparators' rejection of that step is not checked yet.
 The bench's time per part in the runs of 8.4 is given below, in minutes.
 Every run went beside two other whole-modulator runs on the build machine.
 
-============================== ========== ========== ========== ==========
-Part                           tt         ss_hot     ss_cold    ff_cold
-============================== ========== ========== ========== ==========
-dac deck                       0.54       0.49       0.37       0.37
-ota_loop deck                  0.76       0.28       0.44       0.41
-ota_noise deck                 1.05       0.23       0.69       0.64
-short settling deck            4.35       4.09       3.44       3.31
-loop model and engine          1.69       1.54       1.03       1.03
-whole bench                    8.5        6.7        6.0        5.8
-============================== ========== ========== ========== ==========
+============================== ========== ========== ========== ===
+9 DAC layout
+============
 
-The short settling deck took 3.3 minutes when it ran by hand beside fewer
-jobs, against 5.8 minutes for the bench's deck. The bench is still above
-the plan's 5 minutes, by about the settling deck, and the SNDR cases take
-1.0 to 1.7 minutes of it.
+The DAC is split into two leaf cells. ``dac_core`` holds the 60 cap_cmim half
+units of both sides and the sg13_lv top-plate and bottom-plate switches, and is
+drawn by ``layout/dac_core.tcl`` in Magic (``make layout``). ``dac_drivers``
+holds the kit standard cells that drive the switches and stays schematic.
+spice/dac.sp joins them as subcircuit ``dac`` with the old ports. Flattened
+to kit devices and standard cells, the new netlist holds the same 130
+elements on the same nets as the old ``dac`` cell. Only the two 30 fF
+cap_cpara top-plate wire loads of the old schematic (``Cw_p`` and ``Cw_n``)
+are gone, because the extraction replaces them.
 
-8.7 Planted fault
------------------
+9.1 Floorplan
+-------------
 
-The fault int2_large_feedback draws integrator 2's feedback capacitors as
-17.28 um squares in place of 16.28 um (tests/faults/int2_large_feedback.patch).
-Cf2 is then 12.6 % large and g c falls to 1.78, which moves the resonator
-below the band. No block bench has a row on Cf2, so the fault is aimed at
-the model bench's ``model_convergence`` row, which the clean copy meets at
-the four corners. Planted by hand in a copy of the project and run with
-``signoff sim`` at tt, it gave the figures below, against the clean run of
-8.4.
+The array is 15 columns by 7 rows of 3.6 um square half units at a pitch of
+8.2 um by 5.6 um. The P side takes columns 1 to 6 and the N side columns 8 to
+13, five rows each, and a ring of dummies surrounds both. Every dummy has its
+top plate jumped to its own bottom plate, and the dummies' Metal5 is joined
+into one ring that is tied to VSSD through a substrate tap, so LVS drops them.
+The units of each side are placed as in the table below (top row first). Each
+bit is point-symmetric about the centre of its side, and bits 1 to 3 are so in
+each group (a precharged to VREFP, b to VREFN) too. The script refuses a plan
+whose bits are not.
 
-============================== ============ ============
-Figure                         Clean        Fault
-============================== ============ ============
-``gc``                         1.9970       1.7733
-NTF zero                       3.997 MHz    3.712 MHz
-``sndr_db``                    67.00        46.79
-``converge_clocks``            1,033,904    1,984,144
-============================== ============ ============
+====== ====== ====== ====== ====== ======
+Col 0  Col 1  Col 2  Col 3  Col 4  Col 5
+====== ====== ====== ====== ====== ======
+3a     3b     2a     2b     3a     3b
+3b     2b     1b     1a     2a     3a
+3a     3b     0a     0b     3b     3a
+3a     2a     1a     1b     2b     3b
+3b     3a     2b     2a     3b     3a
+====== ====== ====== ====== ====== ======
 
-The condition test failed on a record, so the engine recorded again, and
-``model_convergence`` and ``model_sndr`` are both missed. ``model_sndr`` is
-not the fault's row, because the clean copy misses it at ss_hot. The faults
-check of the sign-off was not run here, because it runs the model bench at
-four corners twice.
+Every active unit has the same bottom-plate lead. A Metal5 tab leaves the
+plate to the right and crosses the column's channel of five Metal4 leads, one
+for each row, and a via lands it on the lead of its own row. All 60 leads run
+the same length, from below the buses to the top active row, and end on one of
+16 Metal3 buses (bit and group for each side) by a via. A lead therefore
+crosses the same tabs and buses whatever its unit, and only the positions of
+its two vias differ. Each top plate reaches a TopMetal2 sheet over its side by
+one TopVia2 on its own contact, so the top-plate leads are identical as well.
+The sheet lies about 4 um above the leads.
+
+Below the buses, each bus drops in Metal2 to its own switch pair: the PMOS to
+VREFP and the NMOS to VREFN, in one row under the side that they serve. The
+schematic's fingers are drawn as parallel single-finger devices, which LVS
+merges. The generator's Metal2 on a 0.5 um finger comes within 0.12 um of its
+gate pad, so the bit-0 NMOS fingers are drawn without it and reach Metal2
+above their diffusion. The top-plate switches (two fingers of 3 um each) sit
+above the middle dummy column, where the two sides share PH2 and VCMI, and
+each sheet steps down to them through a via stack. Every port is labelled on
+Metal3 in the top cell, the supplies on their tap strips.
+
+9.2 Checks
+----------
+
+``signoff run signoff/dac.toml`` judges the core alone, with the drivers'
+netlist read as a fixture of the dac deck. The results of the run at the
+commit that adds this section are given below (SIGNOFF PASS, 9.4 minutes on
+two cores, of which the 40 mismatch samples took 9.3).
+
+============================== ==========================================
+Check                          Result
+============================== ==========================================
+DRC, kit KLayout deck          no violation
+LVS                            96 devices and 41 ports match
+Area                           8,451 um2 (130.9 um by 64.6 um)
+Extraction                     capacitance only, 710 fF of wiring in all
+dac_weight_error, 3 sigma      0.553 % (at most 1 %), 40 samples at tt
+Planted fault dac_bus_index    caught by LVS
+============================== ==========================================
+
+The 40 samples range from -0.159 % to 0.553 % as mean less and plus 3 sigma,
+so the mean is 0.197 % and sigma 0.119 %. The schematic gave 0.51 % in the
+last CI run before the layout. The fault patch transposes bit and group in
+each unit's bus index, and LVS then finds 12 bottom-plate groups where the
+schematic has 16.
+
+The extracted wiring capacitance from each top plate to the bottom plates of
+a bit is given below, for the P side (the N side agrees within 0.001 fF). The
+inner units gain about 0.05 fF more than the outer ones, because the plates
+of their neighbours are top plates where the ring's are ground.
+
+===== ============ ============ ============
+Bit   Half units   Wiring (fF)  A half unit
+===== ============ ============ ============
+0     2            1.100        0.550
+1     4            2.104        0.526
+2     8            4.172        0.522
+3     16           8.064        0.504
+===== ============ ============ ============
+
+Each top plate also has 15.7 fF to VSSD, 2.0 fF to its output and 1.8 fF to
+VCMI, and the two top plates have 0.008 fF between them. A TopMetal2 sheet
+that also covered the dummy ring was tried, and the spread between bits grew
+to 0.059 fF a half unit with 1.3 fF between the two top plates, so it was not
+kept.
+
+9.3 Weights before and after extraction
+---------------------------------------
+
+The dac bench at tt, nominal, gives the figures below on the old schematic
+with its 30 fF wire loads and on the extracted core
+(``signoff sim signoff/dorcal.toml dac --corner tt --samples 0``).
+
+=================== ============= ==============
+Figure              Schematic     Extracted core
+=================== ============= ==============
+bit0_error_pct      0.0012        0.175
+bit1_error_pct      0.00042       0.055
+bit2_error_pct      0.000027      0.033
+bit3_error_pct      -0.00027      -0.052
+weight_error_pct    0.0012        0.175
+charge_ratio        0.9973        1.0231
+settle_pct          0.0010        0.0010
+=================== ============= ==============
+
+The bit-0 error of 0.175 % is the wiring spread of 9.2. The full-scale charge
+rises by 2.6 % against the input branch, since each half unit gains about
+0.5 fF of wiring on 22.2 fF. The model reads both the weights and this charge
+ratio from the same deck, so its loop figures now take the extracted array.
+
+Two benches of signoff/dorcal.toml were run again at tt, nominal, on the
+extracted core (``signoff sim signoff/dorcal.toml BENCH --corner tt
+--samples 0``). The settling bench gave 14.1 ns for integrator 1 and 14.6 ns
+for integrator 2. The model bench, with a = 1.026, gave the figures below
+against its tt column in 8.3.
+
+======================= ============= ==============
+Figure                  Schematic     Extracted core
+======================= ============= ==============
+``sndr_db``             67.21         66.87
+``sndr_loss_db``        3.04          3.50
+``converge_clocks``     1,034,100     2,000,496
+``weight_error_lsb``    0.0025        0.0025
+``condition_max``       6.38          5.40
+======================= ============= ==============
+
+The case at -20 dBFS with seed 1 passed the condition test on its pre-record,
+failed it on the record and was recorded again, so ``model_convergence`` is
+missed at tt (limit 2^20 clocks). The worst SNDR is the case at -20 dBFS with
+seed 3. The other corners and the whole-modulator rows were not run on the
+extracted core.
