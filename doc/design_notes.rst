@@ -1743,7 +1743,49 @@ The comparators' rejection of that step is not checked yet.
 The bench's time per part in the runs of 8.4 is given below, in minutes.
 Every run went beside two other whole-modulator runs on the build machine.
 
-============================== ========== ========== ========== ===
+============================== ========== ========== ========== ==========
+Part                           tt         ss_hot     ss_cold    ff_cold
+============================== ========== ========== ========== ==========
+dac deck                       0.54       0.49       0.37       0.37
+ota_loop deck                  0.76       0.28       0.44       0.41
+ota_noise deck                 1.05       0.23       0.69       0.64
+short settling deck            4.35       4.09       3.44       3.31
+loop model and engine          1.69       1.54       1.03       1.03
+whole bench                    8.5        6.7        6.0        5.8
+============================== ========== ========== ========== ==========
+
+The short settling deck took 3.3 minutes when it ran by hand beside fewer
+jobs, against 5.8 minutes for the bench's deck. The bench is still above
+the plan's 5 minutes, by about the settling deck, and the SNDR cases take
+1.0 to 1.7 minutes of it.
+
+8.7 Planted fault
+-----------------
+
+The fault int2_large_feedback draws integrator 2's feedback capacitors as
+17.28 um squares in place of 16.28 um (tests/faults/int2_large_feedback.patch).
+Cf2 is then 12.6 % large and g c falls to 1.78, which moves the resonator
+below the band. No block bench has a row on Cf2, so the fault is aimed at
+the model bench's ``model_convergence`` row, which the clean copy meets at
+the four corners. Planted by hand in a copy of the project and run with
+``signoff sim`` at tt, it gave the figures below, against the clean run of
+8.4.
+
+============================== ============ ============
+Figure                         Clean        Fault
+============================== ============ ============
+``gc``                         1.9970       1.7733
+NTF zero                       3.997 MHz    3.712 MHz
+``sndr_db``                    67.00        46.79
+``converge_clocks``            1,033,904    1,984,144
+============================== ============ ============
+
+The condition test failed on a record, so the engine recorded again, and
+``model_convergence`` and ``model_sndr`` are both missed. ``model_sndr`` is
+not the fault's row, because the clean copy misses it at ss_hot. The faults
+check of the sign-off was not run here, because it runs the model bench at
+four corners twice.
+
 9 DAC layout
 ============
 
@@ -1890,3 +1932,74 @@ failed it on the record and was recorded again, so ``model_convergence`` is
 missed at tt (limit 2^20 clocks). The worst SNDR is the case at -20 dBFS with
 seed 3. The other corners and the whole-modulator rows were not run on the
 extracted core.
+
+10 Corner crossings
+===================
+
+The four CI corners put slow transistors with wcs passives at 1.08 V and fast
+transistors with bcs passives at 1.32 V. ``make crossings`` runs each block
+bench once, nominal only (no mismatch), at the three crossings that the
+specification's ranges add in benches/crossings.toml, and the whole modulator
+once at the hottest fast one. The crossing of slow transistors at -40 C and
+1.08 V is the CI corner ss_cold and is not repeated.
+
+The block figures of the first run of ``make crossings`` (commit df0c33f,
+schematic DAC) are given in the following table. Every block row that these
+benches judge was met at every crossing. The quantizer and DAC figures are
+of the nominal circuit, so they show the systematic offset and weight error
+only, and the rows that are a sigma of 40 samples were not judged there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ff_hot_low (ff, 1.08 V, 125 C, bcs)
+     - ss_hot_bcs (ss, 1.08 V, 125 C, bcs)
+     - ff_cold_wcs (ff, 1.32 V, -40 C, wcs)
+   * - OTA DC gain, least of the six
+     - 62.5 dB
+     - 67.5 dB
+     - 79.2 dB
+   * - OTA phase margin, least
+     - 65.4 deg
+     - 65.6 deg
+     - 69.7 deg
+   * - OTA common-mode phase margin, least
+     - 63.8 deg
+     - 61.9 deg
+     - 63.4 deg
+   * - Integrator 1 settling from PH1D
+     - 12.0 ns
+     - 15.5 ns
+     - 14.1 ns
+   * - Integrator 2 settling from phase 2
+     - 17.6 ns
+     - 17.0 ns
+     - 14.1 ns
+   * - Largest systematic comparator offset
+     - 2.9 mV
+     - 3.7 mV
+     - 4.4 mV
+   * - Comparator decision time
+     - 1.25 ns
+     - 1.86 ns
+     - 0.81 ns
+   * - Largest systematic bit-weight error
+     - 0.0011 %
+     - 0.0003 %
+     - 0.0017 %
+   * - Bias start-up and current
+     - 0.20 us, 34.5 uA
+     - 0.58 us, 33.7 uA
+     - 0.10 us, 13.6 uA
+
+The bias current follows the rppd resistor of the beta multiplier more than
+the transistors. With bcs passives at 125 C it is 33.7 to 34.5 uA, against
+25.1 uA at ss_hot (wcs), and with wcs passives at -40 C it is 13.6 uA, against
+17.8 uA at ff_cold (bcs) and 13.1 uA at ss_cold (CI run at commit d4818e8).
+The OTA gain at ff_hot_low is the lowest of any corner run so far, 2.5 dB above
+the limit, at the highest bias current. At 13.6 uA the OTAs still settle in
+14.1 ns. ss_cold, with 13.1 uA, is judged in CI already.
+
+MODULATOR_CROSSING
