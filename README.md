@@ -25,9 +25,24 @@ StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
 the clock generator, the last two of kit standard cells. A first cut of the
 calibration engine (SystemVerilog, rtl/) passes its reset test and its logic
 bench, which checks it word for word against a bit-exact model on streams of
-the loop model, and its flow does not finish yet. The loop model and its Python calibration engine are a first cut (design
-notes, section 8). The DAC layout is not built yet (see
-`signoff/pending`).
+the loop model, and its flow does not finish yet. The loop model takes its
+coefficients, dither steps and noise (kT/C and the OTAs' .noise runs, as
+estimates) from the netlist and block runs at its corner, and its Python
+calibration engine uses a differenced dither and a 10 to 40 kHz band (design
+notes, section 8).
+
+The DAC's capacitor array and switches (cell `dac_core`) are drawn
+common-centroid by the Magic script layout/dac_core.tcl, which `make layout`
+runs, and every bench simulates their capacitance-only extraction (design
+notes, section 9). The picture below shows the drawn core, 130.9 um by
+64.6 um: the P and N arrays in a ring of dummies, their buses and switch row
+underneath, and the top-plate switches above.
+
+![Drawn DAC core](layout/dac_core.png)
+
+Every other block stays schematic only: bias, the three OTAs, the
+integrators' capacitor branches, the DAC drivers, the comparators, the flash
+clocking, the ladder, the encoder and the clock generator.
 
 ## Ports
 
@@ -54,7 +69,8 @@ minutes on the 8-core build machine), worst case over the four corners (tt,
 ss_hot, ss_cold, ff_cold) unless the row says otherwise. The transistor
 figures are from the schematic, simulated in ngspice with the kit's models,
 and the model rows from the Python loop model fed by block runs on the
-schematic. None is from an extracted layout yet.
+schematic. None is from an extracted layout, because the DAC core was
+drawn after that run; its own figures follow the table.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -72,6 +88,22 @@ schematic. None is from an extracted layout yet.
 | Integrator 1 settling, project row | at most 24 ns | 20.1 ns | ss_hot |
 | Integrator 2 settling, project row | at most 26 ns | 23.6 ns | ss_hot |
 | Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.05, 8.19 mV | 40 samples at tt |
+
+The drawn DAC core is judged on its own by `signoff run signoff/dac.toml`
+(SIGNOFF PASS, 9.4 minutes on two cores), with the results below. The same
+row in signoff/dorcal.toml now runs on the extracted core too.
+
+| Check | Limit | Result |
+|---|---|---|
+| DRC, kit KLayout deck | no violation | no violation |
+| LVS | match | 96 devices and 41 ports match |
+| DAC worst bit-weight error, 3 sigma (extracted) | at most 1 % | 0.553 %, 40 samples at tt |
+| Planted fault dac_bus_index | caught | caught by LVS |
+
+The extracted core raises the DAC's full-scale charge by 2.6 % against the
+input branch. A model run at tt on it needed a second calibration record in
+one case (2,000,496 clocks against 1,048,576), so the model's convergence row
+is missed there (design notes, section 9.3).
 
 The whole-modulator rows (tone, overload, power, and the project rows
 code_delay and dac_margin) are not met in CI. The loop is 1,085 transistors,
@@ -95,17 +127,19 @@ the switched-capacitor common-mode feedback underneath.
 
 ## Use
 
-On a fresh machine of the project's kind (ngspice, xschem, signoff and the
-IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and pip:
+On a fresh machine of the project's kind (ngspice, xschem, Magic, netgen,
+KLayout, signoff and the IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and
+pip:
 
     python3 -m pip install -r requirements.txt
     make typical        # whole modulator at typical: prints the codes and its figures
     make test           # measurement tests, then the whole sign-off
 
-`make test` is what CI runs. It netlists every xschem cell, runs the pytest
-cases of the measurement code, prints `signoff/pending` and runs
-`signoff run signoff/dorcal.toml`. On the 8-core build machine the whole of
-`.ci/run` on a fresh clone took 65 minutes, of which the seven whole-modulator
+`make test` is what CI runs. It netlists every xschem cell, draws the DAC
+core (`make layout`, about 2 s), runs the pytest cases of the measurement
+code, prints `signoff/pending` and runs `signoff run signoff/dac.toml` and
+`signoff run signoff/dorcal.toml`. Before the DAC core was drawn, the whole of
+`.ci/run` on a fresh clone took 65 minutes on the 8-core build machine, of which the seven whole-modulator
 runs took 45 side by side, each stopped at the bench's limit. `make typical` runs the modulator
 bench at tt through benches/typical.toml, the same configuration with four
 times its time-outs, because one run takes about 2 hours. It prints the codes
@@ -123,7 +157,8 @@ The following folders hold the design.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as xschem schematics |
-| spice | the levels above as hand-written SPICE (integrator1 to 3, quantizer, dorcal) |
+| spice | the levels above as hand-written SPICE (dac, integrator1 to 3, quantizer, dorcal) |
+| layout | the Magic script that draws the DAC core, and the script of its picture |
 | benches | ngspice testbenches, one for each group of rows |
 | dorcal | measurement code, the whole-modulator bench command, and the loop model with its calibration engine |
 | rtl | calibration engine in SystemVerilog, with its Icarus testbenches in rtl/tb |
