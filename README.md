@@ -165,4 +165,4 @@ The following folders hold the design.
 | flow | the engine's OpenROAD-flow-scripts settings and figures script |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | tests | pytest cases of the measurement code, with their inputs in tests/cases |
-| doc | design notes, the review of the plan, and pictures of the schematics in doc/plots with their script |
+| doc | design notes, the review of the plan, and pictures in doc/plots |
