@@ -52,7 +52,7 @@ def sample_code(time, bits, instants, level):
 
 def code_to_level(code):
     """DAC level of a 4-bit code: the odd integers from -15 to 15."""
-    code = np.asarray(code)
+    code = np.asarray(code).astype(np.int64)
     if np.any((code < 0) | (code > 15)):
         raise MeasureError("code outside 0 to 15")
     return 2 * code - 15

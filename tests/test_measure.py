@@ -182,3 +182,8 @@ def test_decision_margin_needs_paired_edges():
         measure.decision_margin(time, [time], [1.0, 2.0], [4.0], [8.0], 0.5)
     with pytest.raises(measure.MeasureError):
         measure.decision_margin(time, [time], [5.0], [4.0], [8.0], 0.5)
+
+
+def test_levels_of_unsigned_codes_are_signed():
+    codes = np.array([0, 3, 12, 15], dtype=np.uint8)
+    assert list(measure.code_to_level(codes)) == [-15, -9, 9, 15]
