@@ -95,10 +95,10 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} -100 680 0 0 {name=xd1p VDD=VDDD VSS=VSSD 
 C {sg13g2_pr/cap_cmim.sym} 100 680 1 0 {name=CT1p model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} -100 780 0 0 {name=xd2p VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {sg13g2_pr/cap_cmim.sym} 100 780 1 0 {name=CT2p model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=MR2p l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 -160 0 0 {name=CWp model=cparasitic C=60f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1020 -360 3 0 {name=CFp model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -500 1 0 {name=MR1p l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=MR2p l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 -160 0 0 {name=CWp model=cparasitic C=60f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1220 -160 0 0 {name=COp model=cparasitic C=40f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 980 3 1 {name=MA1n l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -70 1080 0 0 {name=MA2n l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -125,10 +125,10 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} -100 1980 0 0 {name=xd1n VDD=VDDD VSS=VSSD
 C {sg13g2_pr/cap_cmim.sym} 100 1980 1 0 {name=CT1n model=cap_cmim w=5.22u l=5.22u m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} -100 2080 0 0 {name=xd2n VDD=VDDD VSS=VSSD prefix=sg13g2_}
 C {sg13g2_pr/cap_cmim.sym} 100 2080 1 0 {name=CT2n model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1140 0 0 {name=MR2n l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 1140 0 0 {name=CWn model=cparasitic C=60f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1020 940 3 0 {name=CFn model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 800 1 0 {name=MR1n l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1140 0 0 {name=MR2n l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 1140 0 0 {name=CWn model=cparasitic C=60f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1220 1140 0 0 {name=COn model=cparasitic C=40f spiceprefix=X}
 N -240 -820 -300 -820 {lab=RST}
 N -160 -820 -120 -820 {lab=rstn}
