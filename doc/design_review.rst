@@ -283,17 +283,20 @@ W8) in the same form as section 1.
      - No leaf schematic has a wire, so the topology of the analog cells
        cannot be seen in xschem.
      - Moderate
-     - OTA 1, OTA 2 and 3, the comparator, the bias, integrators 1 and 2, the
-       clock generator, the encoder, the flash clock and the ladder are drawn
-       as circuits, with their devices joined by wires. Labels are kept on
-       ports, supplies, bias lines, clock phases and the nodes that benches
-       probe or comments name. A node with no label is numbered by xschem, so
-       a bench that probes a node must label it in the sheet first. The DAC
-       cells and integrator 3 still connect by labels only.
+     - Every analog leaf cell is drawn as a circuit, with its devices joined
+       by wires: OTA 1, OTA 2 and 3, the comparator, the bias, the three
+       integrators, the clock generator, the encoder, the flash clock, the
+       ladder, the DAC drivers and the DAC core. Labels are kept on ports,
+       supplies, bias lines, clock phases, the nets shared by the two sides
+       and the nodes that benches probe or comments name. A node with no
+       label is numbered by xschem, so a bench that probes a node must label
+       it in the sheet first. The DAC core keeps its plate names (top_p,
+       top_n and bot_*) and its instance order, so its netlist is unchanged
+       for LVS.
      - Each redrawn cell netlists to the same devices, sizes and nets as
        before, and the ota_loop, settling, quantizer and bias benches give the
-       same figures at tt. The DAC cells and integrator 3 keep
-       ``schematic_wires`` in ``signoff/pending``.
+       same figures at tt. The DAC core's netlist is identical line for line,
+       and DRC, LVS and the weight-error rows of the DAC sign-off pass on it.
    * - W8
      - At every latch DX and DY of each StrongARM dip about 0.4 V below VSS
        for about 0.1 ns, which forward-biases drain junctions and sets the
