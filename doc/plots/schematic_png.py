@@ -17,7 +17,6 @@ from pathlib import Path
 from PIL import Image, ImageDraw, ImageFont, PngImagePlugin
 
 ROOT = Path(__file__).resolve().parents[2]
-FONT = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf"
 WIRE = "#0055ee"
 DEVICE = "#1a7a00"
 
@@ -94,7 +93,7 @@ def draw(svg, png, scale):
     fonts = {}
     for color, size, x, y, rotate, string in texts:
         pixels = max(6, int(size * scale))
-        font = fonts.setdefault(pixels, ImageFont.truetype(FONT, pixels))
+        font = fonts.setdefault(pixels, ImageFont.load_default(pixels))
         at = place((x, y))
         if rotate:
             tile = Image.new("RGBA", (int(font.getlength(string)) + 2, pixels + 4), (255, 255, 255, 0))
