@@ -14,6 +14,8 @@ from dorcal.measure import MeasureError
 # ------------------------------------------------------------------------------
 BAND_EDGES_HZ    = (10e3, 40e3)
 DECIMATION       = 64
+CIC_ORDER        = 2
+SET_DECIMATION   = 2              # R takes every second filter output
 SETTLE_CLOCKS    = 2048           # band filter start-up, dropped
 WORD_BITS        = 15
 WORD_LSB         = 2048           # word counts per DAC LSB
@@ -24,24 +26,40 @@ DITHER_LEVELS    = (1, 2, 4)
 CLOCKS_PER_TRIAL = 16             # one 4 x 4 quadratic form on one multiplier
 
 # The band sits above OTA 1's 1/f noise, which passes to the output near DC
-# with unity gain like a DAC error and swamped a 10 kHz lowpass.
-BANDPASS = signal.butter(2, BAND_EDGES_HZ, btype="bandpass", fs=CLOCK_HZ, output="sos")
+# with unity gain like a DAC error and swamped a 10 kHz lowpass. The filter
+# is a CIC decimator by 64 and a second-order Butterworth bandpass from 10
+# to 40 kHz at the decimated rate, its poles rounded to the engine's 1/64
+# steps and its zeros at DC and at half the decimated rate kept exact.
+POLES = ((58 / 64, 29 / 64), (108 / 64, 49 / 64))
+BANDPASS = np.array([[1, 2, 1, 1, -POLES[0][0], POLES[0][1]],
+                     [1, -2, 1, 1, -POLES[1][0], POLES[1][1]]])
 
 
 # ------------------------------------------------------------------------------
 # Band second-moment matrix
 # ------------------------------------------------------------------------------
-def band_matrix(codes):
-    """4 x 4 second-moment matrix of the bit streams in the observation band:
-    bandpass from 10 to 40 kHz, decimated, mean removed."""
+def band_samples(codes):
+    """Bit streams (4, samples) in the observation band, one sample every
+    SET_DECIMATION outputs of the bandpass."""
     codes = np.asarray(codes)
     if codes.ndim != 1:
         raise MeasureError("one code stream at a time")
-    if codes.size < SETTLE_CLOCKS + 16 * DECIMATION:
+    if codes.size < SETTLE_CLOCKS + 16 * DECIMATION * SET_DECIMATION:
         raise MeasureError(f"{codes.size} clocks are too few for the band filter")
-    streams = signal.sosfilt(BANDPASS, signs(codes), axis=-1)
-    streams = streams[:, SETTLE_CLOCKS::DECIMATION]
-    streams = streams - streams.mean(axis=1, keepdims=True)
+    streams = signs(codes).astype(float)
+    for _ in range(CIC_ORDER):
+        streams = np.cumsum(streams, axis=-1)
+    streams = streams[:, DECIMATION - 1::DECIMATION]
+    for _ in range(CIC_ORDER):
+        streams = np.diff(streams, axis=-1, prepend=0.0)
+    streams = signal.sosfilt(BANDPASS, streams, axis=-1)
+    return streams[:, SETTLE_CLOCKS // DECIMATION::SET_DECIMATION]
+
+
+def band_matrix(codes):
+    """4 x 4 second-moment matrix of the bit streams in the observation band.
+    The bandpass has two zeros at DC, so no mean is removed."""
+    streams = band_samples(codes)
     return streams @ streams.T / streams.shape[1]
 
 

@@ -10,27 +10,41 @@ from dorcal.measure import MeasureError
 # ------------------------------------------------------------------------------
 # Word lengths and sequence, as in rtl/
 # ------------------------------------------------------------------------------
-SET_CLOCKS     = 512
-CIC_WIDTH      = 28
-DROP           = 9
-MOMENT_WIDTH   = 46
+DECIMATION     = 64
+SET_CLOCKS     = 2 * DECIMATION   # R takes every second filter output
+CIC_WIDTH      = 13
+FILTER_FRACTION = 8
+SAMPLE_WIDTH   = 16
+SAMPLE_LIMIT   = (1 << (SAMPLE_WIDTH - 1)) - 1
+INPUT_WIDTH    = CIC_WIDTH + 1
+FIRST_WIDTH    = INPUT_WIDTH + 1 + FILTER_FRACTION
+SUM_WIDTH      = INPUT_WIDTH + 3 + FILTER_FRACTION
+SECOND_WIDTH   = INPUT_WIDTH + 7 + FILTER_FRACTION
+OUTPUT_WIDTH   = INPUT_WIDTH + 5 + FILTER_FRACTION
+FILL_WINDOWS   = 3
+MOMENT_WIDTH   = 42
 WEIGHT_WIDTH   = 15
 FRACTION       = 11
-GRADIENT_WIDTH = 65
+GRADIENT_WIDTH = MOMENT_WIDTH + WEIGHT_WIDTH + 4
 TOP_SHIFT      = FRACTION - 3
 SWEEP_LIMIT    = 63
 ENTRY_WIDTH    = 16
 TERM_WIDTH     = 34
 OPERAND_WIDTH  = 18
 PRODUCT_WIDTH  = TERM_WIDTH + OPERAND_WIDTH
-SETTLE_SETS    = 8
-RECORD_SETS    = 512
+SETTLE_SETS    = 32
+RECORD_SETS    = 2048
+CHECK_SETS     = 2
 LEVELS         = (1, 2, 4)
 LFSR_SEED      = 0x5A3C96
 
 # The first code after RSTN rises is captured on the third rising edge,
 # behind the two flops of the reset synchronizer.
 FIRST_CLOCK = 3
+
+# Rising edge of the first set strobe (sample_ready), counted from the edge
+# on which RSTN is sampled high as 1.
+FIRST_STROBE = 70
 
 # moment entry of each (row, column) of R
 PAIRS = [(0, 0), (0, 1), (0, 2), (0, 3), (1, 1), (1, 2), (1, 3), (2, 2), (2, 3)]
@@ -39,74 +53,129 @@ ENTRY.update({(column, row): index for (row, column), index in ENTRY.items()})
 
 
 def wrap(value, bits):
-    """Two's complement value of the low bits of an integer."""
-    value &= (1 << bits) - 1
-    return value - (1 << bits) if value >> (bits - 1) else value
+    """Two's complement value of the low bits of an integer (or array)."""
+    value = value & ((1 << bits) - 1)
+    return value - ((value >> (bits - 1)) << bits)
 
 
 # ------------------------------------------------------------------------------
 # Dither and records
 # ------------------------------------------------------------------------------
 def dither_signs(clocks):
-    """DSIGN as read on every falling edge after RSTN rises (+1 or -1, and 0
-    before the first edge that leaves reset)."""
-    signs = np.zeros(clocks, dtype=np.int8)
+    """DSIGN as read on every falling edge after RSTN rises (+1 or -1), and
+    the applied sign of the dither (+1, -1 or 0), the change of DSIGN since
+    the edge before. DSIGN is +1 out of reset."""
+    signs = np.ones(clocks, dtype=np.int8)
     state = LFSR_SEED
     for n in range(FIRST_CLOCK, clocks):
         signs[n] = 1 if state >> 22 & 1 else -1
         state = ((state << 1) & 0x7FFFFF) | ((state >> 22 ^ state >> 17) & 1)
-    return signs
+    applied = np.zeros(clocks, dtype=np.int8)
+    applied[1:] = (signs[1:] - signs[:-1]) // 2
+    return signs, applied
+
+
+def first_strobe(record):
+    """Set strobe (from 1) on which the settling of a record starts. A record
+    takes its settling sets and its own sets, one drain set, and the test
+    spans CHECK_SETS more."""
+    return 1 + record * (SETTLE_SETS + RECORD_SETS + 1 + CHECK_SETS)
 
 
 def record_sets(record):
-    """Decimation indices (from 1) of the sets that one record accumulates.
-    A record takes its settling sets, its own sets and one drain set, and the
-    test ends within the drain set."""
-    first = 1 + SETTLE_SETS + record * (SETTLE_SETS + RECORD_SETS + 1)
+    """Set strobes (from 1) that one record accumulates."""
+    first = first_strobe(record) + SETTLE_SETS
     return np.arange(first, first + RECORD_SETS)
+
+
+def strobe_edge(strobe):
+    """Rising edge whose register values a set strobe reads."""
+    return FIRST_STROBE + SET_CLOCKS * (np.asarray(strobe) - 1)
 
 
 def record_clocks(record):
     """Falling edges up to the end of the drain set of a record."""
-    last = record_sets(record)[-1] + 1
-    return FIRST_CLOCK + SET_CLOCKS * last + 2
+    return int(strobe_edge(record_sets(record)[-1] + 1)) + 2
 
 
 # ------------------------------------------------------------------------------
 # Band filter and moments
 # ------------------------------------------------------------------------------
-def band_samples(codes):
-    """Filtered samples (4, sets) of one code stream, sample m - 1 at column
-    m - 1. Code n is applied on falling edge n and captured on rising edge
-    n + 1, and decimation m takes the third integrator of rising edge
-    512 m + 1."""
+def _shift_sum(value, terms):
+    total = 0
+    for sign, shift in terms:
+        total = total + sign * (value >> shift if shift > 0 else value << -shift)
+    return total
+
+
+FIRST_FEEDBACK  = [(1, 0), (-1, 4), (-1, 5)]          # 58/64
+FIRST_DAMPING   = [(1, 1), (-1, 5), (-1, 6)]          # 29/64
+SECOND_FEEDBACK = [(1, -1), (-1, 2), (-1, 4)]         # 108/64
+SECOND_DAMPING  = [(1, 0), (-1, 2), (1, 6)]           # 49/64
+
+
+def band_samples(codes, record=0):
+    """Filtered samples (4, sets) of one code stream after the filter restart
+    of a record, column j holding the sample that set strobe
+    first_strobe(record) + 1 + j reads. Code n is applied on falling edge n
+    and captured on rising edge n + 1, and bit b reaches its integrators b
+    clocks later, so that all four bits are decimated on the same edge."""
     codes = np.asarray(codes, dtype=np.int64)
-    mask = (1 << CIC_WIDTH) - 1
-    sets = (codes.size + 1) // SET_CLOCKS
-    if sets < 2:
+    restart = int(strobe_edge(first_strobe(record))) + 60
+    windows = (codes.size - restart - 8) // DECIMATION
+    if windows < 2 * FILL_WINDOWS + 2:
         raise MeasureError(f"{codes.size} codes are too few for the band filter")
-    bits = (codes[None, :] >> np.arange(4)[:, None]) & 1
+    mask = (1 << CIC_WIDTH) - 1
 
-    # integrators
-    # Rising edge k adds code k - 2 to the first integrator, and each later
-    # integrator adds the earlier one's value of the edge before.
-    stage = np.zeros((4, codes.size + 2), dtype=np.int64)
-    stage[:, FIRST_CLOCK + 1:] = bits[:, FIRST_CLOCK - 1:]
-    for _ in range(3):
-        stage = np.cumsum(stage, axis=1) & mask
-    taps = stage[:, SET_CLOCKS * np.arange(1, sets + 1) - 1]
+    # integrators from the restart
+    # After edge restart + j, the first integrator holds the bits applied to
+    # it on edges restart + 1 to restart + j, which for bit b are the codes
+    # restart - 1 - b onwards.
+    length = windows * DECIMATION + 8
+    integrated = np.zeros((4, windows), dtype=np.int64)
+    for bit in range(4):
+        stream = (codes[restart - 1 - bit: restart - 1 - bit + length] >> bit) & 1
+        first = np.concatenate([[0], np.cumsum(stream)])
+        second = np.concatenate([[0], np.cumsum(first[:-1])])
+        integrated[bit] = second[DECIMATION * np.arange(windows) + bit] & mask
 
-    # combs, then the DC-removing difference
-    comb = taps
-    for _ in range(3):
-        comb = (comb - np.concatenate([np.zeros((4, 1), dtype=np.int64), comb[:, :-1]], axis=1)) & mask
-    decimated = comb >> DROP
-    return decimated - np.concatenate([np.zeros((4, 1), dtype=np.int64), decimated[:, :-1]], axis=1)
+    # combs, then the two sections, window by window
+    delay = np.zeros((3, 4), dtype=np.int64)
+    first_state = np.zeros((2, 4), dtype=np.int64)
+    second_state = np.zeros((2, 4), dtype=np.int64)
+    out = np.zeros((4, windows), dtype=np.int64)
+    for window in range(windows):
+        value = integrated[:, window]
+        comb1 = (value - delay[0]) & mask
+        comb2 = (comb1 - delay[1]) & mask
+        drive = comb2 - delay[2]
+        delay = np.array([value, comb1, comb2])
+        if window < FILL_WINDOWS:
+            continue
+        a1, a2 = first_state
+        p = wrap((drive << FILTER_FRACTION) + _shift_sum(a1, FIRST_FEEDBACK)
+                 - _shift_sum(a2, FIRST_DAMPING), FIRST_WIDTH)
+        t = wrap(p + 2 * a1 + a2, SUM_WIDTH)
+        b1, b2 = second_state
+        q = wrap(t + _shift_sum(b1, SECOND_FEEDBACK) - _shift_sum(b2, SECOND_DAMPING), SECOND_WIDTH)
+        y = wrap(q - b1, OUTPUT_WIDTH)
+        first_state = np.array([p, a1])
+        second_state = np.array([q, b1])
+        out[:, window] = np.clip(y >> FILTER_FRACTION, -SAMPLE_LIMIT, SAMPLE_LIMIT)
+    return out[:, 1::2]
 
 
-def moments(samples, sets):
-    """The nine entries of R over the given decimation indices."""
-    chosen = samples[:, np.asarray(sets) - 1]
+def record_samples(codes, record):
+    """Filtered samples (4, RECORD_SETS) that a record accumulates."""
+    samples = band_samples(codes, record)
+    columns = record_sets(record) - first_strobe(record) - 1
+    if samples.shape[1] <= columns[-1]:
+        raise MeasureError(f"{len(codes)} codes end before record {record + 1} does")
+    return samples[:, columns]
+
+
+def moments(chosen):
+    """The nine entries of R over the samples of a record."""
     return [wrap(int(np.dot(chosen[row], chosen[column])), MOMENT_WIDTH) for row, column in PAIRS]
 
 
@@ -197,7 +266,7 @@ def calibrate(streams):
     for record, level in enumerate(LEVELS):
         if record >= len(streams):
             raise MeasureError(f"no stream for record {record + 1}")
-        moment = moments(band_samples(streams[record]), record_sets(record))
+        moment = moments(record_samples(streams[record], record))
         well = well_conditioned(moment)
         if well or record == len(LEVELS) - 1:
             return Result(words=search(moment), level=level, conditioned=well, record=record,

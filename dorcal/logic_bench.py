@@ -57,7 +57,7 @@ def streams(cases, clocks):
     """Codes (cases, levels, clocks) of the loop with each case's tone and DAC,
     and the engine's own dither sign at 1, 2 and 4 levels."""
     levels = len(engine.LEVELS)
-    signs = engine.dither_signs(clocks)
+    signs, applied = engine.dither_signs(clocks)
     stimulus = loop.Stimulus(
         amplitude=np.repeat([amplitude(case.dbfs) for case in cases], levels),
         frequency=np.repeat([case.frequency for case in cases], levels),
@@ -65,14 +65,16 @@ def streams(cases, clocks):
         dither=np.tile(engine.LEVELS, len(cases)),
         weights=np.repeat([case.weights for case in cases], levels, axis=0),
         seeds=np.repeat([case.seed for case in cases], levels),
-        dither_signs=np.broadcast_to(signs, (len(cases) * levels, clocks)))
+        dither_signs=np.broadcast_to(applied, (len(cases) * levels, clocks)))
     codes, _ = loop.run(loop.Loop(), stimulus, clocks)
-    return codes.reshape(len(cases), levels, clocks), signs
+    return codes.reshape(len(cases), levels, clocks), signs, applied
 
 
-def write_stream(path, case, codes, signs, expected):
-    """One hex word a clock: DSIGN, then the codes at 4, 2 and 1 levels."""
-    word = ((signs > 0).astype(np.int64) << 12) | (codes[2].astype(np.int64) << 8) \
+def write_stream(path, case, codes, signs, applied, expected):
+    """One hex word a clock: whether the dither step is applied, DSIGN, then
+    the codes at 4, 2 and 1 levels."""
+    word = ((applied != 0).astype(np.int64) << 13) | ((signs > 0).astype(np.int64) << 12) \
+        | (codes[2].astype(np.int64) << 8) \
         | (codes[1].astype(np.int64) << 4) | codes[0].astype(np.int64)
     head = [f"# Code streams of case {case.name}, written by dorcal.logic_bench",
             "expect " + " ".join(str(word) for word in expected.words)
@@ -103,8 +105,8 @@ def run_rtl(program, path):
 def float_weights(codes, record):
     """Weights of the floating-point engine on the clocks of one record."""
     sets = engine.record_sets(record)
-    start = engine.FIRST_CLOCK + engine.SET_CLOCKS * (sets[0] - 1) - calibration.SETTLE_CLOCKS
-    stop = engine.FIRST_CLOCK + engine.SET_CLOCKS * sets[-1]
+    start = int(engine.strobe_edge(sets[0])) - engine.SET_CLOCKS - calibration.SETTLE_CLOCKS
+    stop = int(engine.strobe_edge(sets[-1]))
     return calibration.search(calibration.band_matrix(codes[start:stop])).weights
 
 
@@ -131,14 +133,14 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
 
     clocks = engine.record_clocks(len(engine.LEVELS) - 1) + SEARCH_CLOCKS
-    codes, signs = streams(CASES, clocks)
+    codes, signs, applied = streams(CASES, clocks)
     judged, frequency = judge(CASES)
 
     failures = []
     for index, case in enumerate(CASES):
         expected = engine.calibrate(list(codes[index]))
         path = folder / f"{case.name}.txt"
-        write_stream(path, case, codes[index], signs, expected)
+        write_stream(path, case, codes[index], signs, applied, expected)
         report = run_rtl(program, path)
 
         python = float_weights(codes[index, expected.record], expected.record)

@@ -5,18 +5,21 @@
 // Each record is taken with the dither of that attempt. Its own R is tested,
 // and a record that fails the test is discarded and taken again with twice
 // the dither, up to 4 levels. The last record is searched whether it passed
-// or not. Three records of 8 + 512 sets of 512 clocks and the search take
-// 2^19.6 clocks, inside the 2^20 allowed.
+// or not. Three records of 32 + 2048 sets of 128 clocks and the search take
+// 2^19.6 clocks, inside the 2^20 allowed. The filters restart in the second
+// set of settling, when the dither of the new level is certain to have been
+// applied: the LFSR never holds its sign for more than 23 clocks.
 module calibration_control #(
-    parameter int SETTLE_SETS = 8,
-    parameter int RECORD_SETS = 512
+    parameter int SETTLE_SETS = 32,
+    parameter int RECORD_SETS = 2048
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       check_done,
     input  logic       well,
     input  logic       search_done,
-    output logic       decimate,
+    output logic [6:0] phase,
+    output logic       restart,
     output logic       clear,
     output logic       accept,
     output logic       check_start,
@@ -32,23 +35,22 @@ module calibration_control #(
     localparam int SET_WIDTH = $clog2(RECORD_SETS + 1);
 
     state_t               state;
-    logic [8:0]           phase;
     logic                 sample_ready;
     logic [SET_WIDTH-1:0] sets, last_set;
 
     // decimation phase
-    // The filters load their sample on decimate, so it is read a clock later.
+    // The filters write the samples of a set on phases 64 to 67.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= '0;
             sample_ready <= 1'b0;
         end else begin
-            phase        <= phase + 9'd1;
-            sample_ready <= decimate;
+            phase        <= phase + 7'd1;
+            sample_ready <= (phase == 7'd67);
         end
     end
 
-    assign decimate = (phase == 9'd511);
+    assign restart  = (state == SETTLE) && (sets == SET_WIDTH'(1)) && (phase == 7'd127);
     assign last_set = (state == SETTLE) ? SET_WIDTH'(SETTLE_SETS - 1) : SET_WIDTH'(RECORD_SETS - 1);
     assign accept   = (state == RECORD) && sample_ready;
 
@@ -81,7 +83,7 @@ module calibration_control #(
                     end
                 end
 
-                // The last set is in the multiplier for 230 clocks, so wait for the next strobe.
+                // The last set is in the multiplier for 100 clocks, so wait for the next strobe.
                 DRAIN: if (sample_ready) begin
                     check_start <= 1'b1;
                     state       <= CHECK;

@@ -2,11 +2,11 @@
 // calibration_engine.sv    Dorcal DAC calibration engine, top level
 // ------------------------------------------------------------------------------
 
-// Records are 512 sets of 512 clocks (2^18 clocks) after 8 sets of settling.
-// Testbenches shorten them.
+// Records are 2048 sets of 128 clocks (2^18 clocks) after 32 sets of
+// settling. Testbenches shorten them.
 module calibration_engine #(
-    parameter int SETTLE_SETS = 8,
-    parameter int RECORD_SETS = 512
+    parameter int SETTLE_SETS = 32,
+    parameter int RECORD_SETS = 2048
 ) (
     input  logic        CLK,
     input  logic        RSTN,
@@ -26,8 +26,8 @@ module calibration_engine #(
     output logic        CONDITIONED
 );
 
-    localparam int SAMPLE_WIDTH = 20;
-    localparam int MOMENT_WIDTH = 46;
+    localparam int SAMPLE_WIDTH = 16;
+    localparam int MOMENT_WIDTH = 42;
     localparam int WEIGHT_WIDTH = 15;
 
     logic [1:0]                             reset_sync;
@@ -39,7 +39,8 @@ module calibration_engine #(
     logic [2:0]                             amplitude;
     logic [1:0]                             level, move_index;
     logic [3:0]                             move_shift;
-    logic decimate, clear, accept, accumulating;
+    logic [6:0]                             phase;
+    logic restart, clear, accept, accumulating;
     logic check_start, check_done, well;
     logic search_start, search_done, move, move_down;
     logic dither_on, freeze, frozen, conditioned;
@@ -63,16 +64,16 @@ module calibration_engine #(
             code <= {D3, D2, D1, D0};
     end
 
-    // band filters
-    for (genvar b = 0; b < 4; b++) begin : filter
-        band_filter band (
-            .clk      (CLK),
-            .rst_n    (rst_n),
-            .bit_in   (code[b]),
-            .decimate (decimate),
-            .sample   (sample[b])
-        );
-    end
+    band_filter #(
+        .SAMPLE_WIDTH (SAMPLE_WIDTH)
+    ) filter (
+        .clk     (CLK),
+        .rst_n   (rst_n),
+        .bits    (code),
+        .phase   (phase),
+        .restart (restart),
+        .sample  (sample)
+    );
 
     moment_accumulator #(
         .SAMPLE_WIDTH (SAMPLE_WIDTH),
@@ -146,7 +147,8 @@ module calibration_engine #(
         .check_done   (check_done),
         .well         (well),
         .search_done  (search_done),
-        .decimate     (decimate),
+        .phase        (phase),
+        .restart      (restart),
         .clear        (clear),
         .accept       (accept),
         .check_start  (check_start),

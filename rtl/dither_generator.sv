@@ -1,11 +1,13 @@
 // ------------------------------------------------------------------------------
-// dither_generator.sv    Pseudo-random dither sign and amplitude select
+// dither_generator.sv    Differenced dither sign and step enables
 // ------------------------------------------------------------------------------
 
-// DSIGN is bit 22 of a 23-bit maximal-length LFSR (x^23 + x^18 + 1), so its
-// sequence repeats only after 2^23 - 1 clocks, eight times the longest
-// calibration. DAMP0, DAMP1 and DAMP2 select 1, 2 and 4 levels of dither, one
-// at a time, and all are low when the dither is off.
+// DSIGN follows bit 22 of a 23-bit maximal-length LFSR (x^23 + x^18 + 1),
+// whose sequence repeats only after 2^23 - 1 clocks, eight times the longest
+// calibration. The chosen step of DAMP0 to DAMP2 (1, 2 and 4 levels) is
+// enabled only on a clock on which DSIGN changes, so the dither is 0 or the
+// step with the new sign and has a zero at DC. DSIGN is high out of reset and
+// holds its last value once the dither is off.
 module dither_generator (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,12 +24,13 @@ module dither_generator (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr      <= SEED;
-            sign      <= 1'b0;
+            sign      <= 1'b1;
             amplitude <= '0;
         end else begin
             lfsr      <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-            sign      <= enable & lfsr[22];
-            amplitude <= enable ? 3'b001 << level : 3'b000;
+            if (enable)
+                sign <= lfsr[22];
+            amplitude <= (enable && lfsr[22] != sign) ? 3'b001 << level : 3'b000;
         end
     end
 

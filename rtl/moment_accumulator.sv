@@ -3,16 +3,15 @@
 // ------------------------------------------------------------------------------
 
 // R is symmetric and the search never needs R33, so nine entries are kept in
-// the order 00 01 02 03 11 12 13 22 23. One serial multiplier forms the nine
-// products of a sample set in 9 x 22 clocks, well inside the 512 clocks for
-// which the filters hold their samples. A sample is below 2^18 in magnitude,
-// so a product is below 2^36 and a record of 512 sets stays below 2^45, which
-// 46 bits hold.
+// the order 00 01 02 03 11 12 13 22 23. One Booth multiplier forms the nine
+// products of a sample set in 9 x 11 clocks, inside the 128 clocks for which
+// the filters hold their samples. A sample saturates at 2^15 - 1, so a product
+// is below 2^30 and a record of 2048 sets below 2^41, which 42 bits hold.
 // The entries rotate through one adder, entry 0 first, and are back in
 // place once the ninth product is added.
 module moment_accumulator #(
-    parameter int SAMPLE_WIDTH = 20,
-    parameter int MOMENT_WIDTH = 46
+    parameter int SAMPLE_WIDTH = 16,
+    parameter int MOMENT_WIDTH = 42
 ) (
     input  logic                                 clk,
     input  logic                                 rst_n,
@@ -48,7 +47,7 @@ module moment_accumulator #(
 
     assign bits = pair(entry);
 
-    serial_multiplier #(
+    booth_multiplier #(
         .A_WIDTH (SAMPLE_WIDTH),
         .B_WIDTH (SAMPLE_WIDTH)
     ) multiplier (
@@ -63,7 +62,7 @@ module moment_accumulator #(
 
     // product sequence
     // A set that arrives while the previous one is still in the multiplier is
-    // dropped. It cannot happen at 512 clocks a set.
+    // dropped. It cannot happen at 128 clocks a set.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             entry   <= '0;

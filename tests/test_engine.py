@@ -38,17 +38,20 @@ def test_condition_test_on_spread_and_singular_blocks():
     assert not engine.well_conditioned([0] * 9)
 
 
-def test_dither_sign_starts_on_the_third_edge():
-    signs = engine.dither_signs(64)
-    assert list(signs[:engine.FIRST_CLOCK]) == [0] * engine.FIRST_CLOCK
-    assert set(signs[engine.FIRST_CLOCK:]) == {-1, 1}
+def test_dither_is_the_change_of_sign():
+    signs, applied = engine.dither_signs(256)
+    assert list(signs[:engine.FIRST_CLOCK]) == [1] * engine.FIRST_CLOCK
+    assert list(applied[:engine.FIRST_CLOCK]) == [0] * engine.FIRST_CLOCK
     assert signs[engine.FIRST_CLOCK] == (1 if engine.LFSR_SEED >> 22 & 1 else -1)
+    assert set(applied) == {-1, 0, 1}
+    assert np.all(2 * applied[1:] == signs[1:] - signs[:-1])
 
 
 def test_band_filter_removes_a_constant_code():
-    samples = engine.band_samples(np.full(16 * engine.SET_CLOCKS, 9))
-    assert np.all(samples[:, 5:] == 0)
-    assert np.any(samples[:, :5] != 0)
+    clocks = 64 * engine.SET_CLOCKS
+    assert np.all(engine.band_samples(np.full(clocks, 9)) == 0)
+    codes = np.random.default_rng(3).integers(0, 16, clocks)
+    assert np.any(engine.band_samples(codes)[:, 4:] != 0)
 
 
 @pytest.fixture(scope="module")

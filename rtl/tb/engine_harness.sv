@@ -3,8 +3,8 @@
 // ------------------------------------------------------------------------------
 
 module engine_harness #(
-    parameter int SETTLE_SETS = 8,
-    parameter int RECORD_SETS = 512
+    parameter int SETTLE_SETS = 32,
+    parameter int RECORD_SETS = 2048
 ) (
     input  logic             clk,
     input  logic             rstn,

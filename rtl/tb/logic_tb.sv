@@ -5,11 +5,12 @@
 `timescale 1ns / 1ps
 
 // Every line of the stream file holds the codes that the loop model gave on
-// one falling edge with 1, 2 and 4 levels of the engine's own dither, and the
-// DSIGN it assumed. The testbench applies the code of the level that DAMP0 to
-// DAMP2 select, so the engine closes the dither loop itself, and it counts
-// every clock on which DSIGN differs from the stream. The header holds the
-// reference's weights, dither level and CONDITIONED.
+// one falling edge with 1, 2 and 4 levels of the engine's own dither, the
+// DSIGN it assumed and whether it applied the step on that edge. The
+// testbench applies the code of the level that DAMP0 to DAMP2 last selected,
+// so the engine closes the dither loop itself, and it counts every clock on
+// which DSIGN or the presence of a step differs from the stream. The header
+// holds the reference's weights, dither level and CONDITIONED.
 module logic_tb;
 
     localparam real HALF_PERIOD  = 31.25;
@@ -19,7 +20,7 @@ module logic_tb;
     logic             rstn;
     logic [3:0]       code = 4'd8;
     logic             dsign, done, conditioned;
-    logic [2:0]       amplitude, last_amplitude;
+    logic [2:0]       amplitude, last_amplitude, column;
     logic [3:0][14:0] weight;
     logic [15:0]      line;
 
@@ -67,6 +68,7 @@ module logic_tb;
         level_errors   = 0;
         ended          = 0;
         last_amplitude = 3'd0;
+        column         = 3'd1;
         while (done !== 1'b1) begin
             status = $fscanf(file, "%h\n", line);
             // A stream that ends before DONE is a miss of the case, not of the bench.
@@ -76,20 +78,21 @@ module logic_tb;
             end
             if (status != 1 || $isunknown(line))
                 $fatal(1, "%s: stream garbled at clock %0d", path, clocks);
-            if (dsign !== line[12])
+            if (dsign !== line[12] || (amplitude !== 3'd0) !== line[13])
                 sign_errors++;
-            if (amplitude != 3'd0)
-                last_amplitude = amplitude;
-            #(5.0);
             case (amplitude)
-                3'd1:    code = line[3:0];
+                3'd0: ;
+                3'd1, 3'd2, 3'd4: begin
+                    last_amplitude = amplitude;
+                    column         = amplitude;
+                end
+                default: level_errors++;
+            endcase
+            #(5.0);
+            case (column)
                 3'd2:    code = line[7:4];
                 3'd4:    code = line[11:8];
-                3'd0:    code = line[3:0];
-                default: begin
-                    code = line[3:0];
-                    level_errors++;
-                end
+                default: code = line[3:0];
             endcase
             @(negedge clk);
             clocks++;
