@@ -1149,16 +1149,20 @@ loaded core, so the whole-modulator rows stay in ``signoff/pending`` and
 ====================
 
 The engine is synthesisable SystemVerilog in rtl/, one module a file. It
-captures the code bits D0 to D3 on the rising CLK edge, filters each bit to the
-observation band, accumulates the second-moment matrix R of the four filtered
-bits over a record and runs a coordinate search with step halving on w'Rw over
-the three lower weights, with the MSB weight held at 8. While it records, it
-drives the dither sign DSIGN (launched on the rising edge) and one of DAMP0 to
-DAMP2. Each record is tested on its own R and, when the lower 3 x 3 block fails
-the test, taken again with twice the dither (1, 2 and then 4 levels). The
-fourth record is never taken, and the last one is searched whether it passed or
-not (CONDITIONED then stays low). The weights are then frozen, DONE is asserted
-and the dither is off.
+captures the code bits D0 to D3 on the rising CLK edge and passes each bit
+through a second-order CIC decimator by 64 and a bandpass from 10 to 40 kHz at
+the decimated rate (250 kHz). Every second output of the bandpass (a set, 128
+clocks) goes into the second-moment matrix R of the four filtered bits, which
+is accumulated over a record. A coordinate search with step halving on w'Rw
+then runs over the three lower weights, with the MSB weight held at 8. While
+it records, the engine drives the dither sign DSIGN (launched on the rising
+edge) and enables one of DAMP0 to DAMP2 on every clock on which DSIGN
+changes, so the dither is 0 or the step with the new sign. Each record is
+tested on its own R and, when the lower 3 x 3 block fails the test, taken
+again with twice the step (1, 2 and then 4 levels). The fourth record is never
+taken, and the last one is searched whether it passed or not (CONDITIONED then
+stays low). The weights are then frozen, DONE is asserted and the dither is
+off.
 
 7.1 Modules
 -----------
@@ -1169,17 +1173,52 @@ The modules are listed below.
 Module                  Function
 ======================= ==========================================================
 calibration_engine      Top level, reset synchronizer, code capture
-band_filter             Third-order CIC by 512 and a DC-removing difference, per bit
+band_filter             CIC integrators per bit, and one datapath for the four
+                        bits in turn: combs, DC difference and the two all-pole
+                        sections of the bandpass
 moment_accumulator      Nine entries of R, rotated through one adder and one
-                        serial multiplier
-serial_multiplier       Signed shift-add multiplier, one bit a clock
+                        Booth multiplier
+booth_multiplier        Signed radix-4 Booth multiplier, two bits a clock
+serial_multiplier       Signed shift-add multiplier, one bit a clock (condition
+                        test)
 condition_check         Test tr(A) tr(A^-1) < 20 on the lower block A of R
 weight_search           Coordinate search with step halving, one shifter and one
                         adder for the gradient, the step tests and the updates
 weight_registers        Weights, reset to 1, 2, 4 and 8 LSB, frozen when done
-dither_generator        23-bit LFSR for DSIGN, one-hot DAMP0 to DAMP2
-calibration_control     Decimation strobe, settle, record, test and search sequence
+dither_generator        23-bit LFSR for DSIGN, step enabled on a change of sign
+calibration_control     Decimation phase, filter restart, settle, record, test
+                        and search sequence
 ======================= ==========================================================
+
+The bandpass is the second-order Butterworth design of section 8.2 at
+250 kHz, split into two all-pole sections and the zeros. The poles are
+rounded to 1/64, so each section is a handful of shifted adds:
+
+============== ====================== ======================================
+Section        Feedback               Shifted adds
+============== ====================== ======================================
+first          58/64, -29/64          1 - 1/16 - 1/32, -(1/2 - 1/32 - 1/64)
+second         108/64, -49/64         2 - 1/4 - 1/16, -(1 - 1/4 + 1/64)
+============== ====================== ======================================
+
+The zeros are kept exact, with a difference ahead of the first section,
+(1 + z^-1)^2 after it and (1 - z^-1) after the second. Rounding the poles
+moves the -3 dB edges to 10.4 and 39.0 kHz. The model (dorcal/calibration.py)
+uses the same rounded poles and the same CIC, so both engines filter alike.
+
+The datapath takes bit b on phase b of every 64-clock window, so bit b enters
+its integrators b clocks late and all four bits are decimated on the same edge.
+A skew between the bits would filter each bit slightly differently, which
+w'Rw cannot tell from a weight error. The per-bit states sit in rings of four that rotate once for every bit,
+so they need no multiplexers. Only the odd windows write the samples, which
+then stay put for the 99 clocks that the nine products take.
+
+The filters restart (integrators and states cleared) 60 to 187 clocks into
+the settling of every record, and the sections are held at zero for three
+windows until the combs hold a full CIC window, so that a record never
+starts from a step. The restart also makes every record depend only on
+codes of its own dither step. The LFSR holds its sign for at most 23 clocks,
+so the new step has been applied at least once by then.
 
 The test on the lower block uses tr(A) tr(A^-1), which is the sum of the
 eigenvalues times the sum of their inverses. It is at least 20.06 whenever the
@@ -1196,55 +1235,62 @@ flag are read.
 7.2 Word lengths
 ----------------
 
-The word lengths below follow from the record of 512 sets (2^18 clocks) after
-8 sets of settling. Three records and the search take about 800,000 clocks,
-within the 2^20 that the specification allows.
+The word lengths below follow from the record of 2048 sets (2^18 clocks)
+after 32 sets of settling. Three records and the search take about 800,000
+clocks, within the 2^20 that the specification allows.
 
 ==================== ======= ================================================
 Word                 Bits    Reason
 ==================== ======= ================================================
-CIC state            28      Gain 512^3 = 2^27, output 0 to 2^27 inclusive
-Filtered sample      20      9 LSBs dropped ahead of the difference, magnitude
-                             below 2^18
-Entry of R           46      Products below 2^36, 512 sets a record
+CIC state            13      Gain 64^2 = 2^12, output 0 to 2^12 inclusive
+Bandpass input       14      Difference of two CIC outputs
+Fraction             8       Fraction bits of the section states
+First section        23      Input times its gain sum 2.98, and the fraction
+Second section       29      Input times its gain sum 147, and the fraction
+Sample               16      Output saturated at +-(2^15 - 1)
+Entry of R           42      Products below 2^30, 2048 sets a record
 Weight               15      11 fraction bits (1/2048 LSB), range 0 to 16 LSB
-Gradient 2 R w       65      Below 2^63, with the step test below 2^64
+Gradient 2 R w       61      Below 2^59, with the step test below 2^60
 Scaled entry of A    16      Largest diagonal entry below 2^15
 ==================== ======= ================================================
 
-The sample is below 2^18 in magnitude because the windows of two successive
-CIC outputs overlap by two thirds, so they cannot be 0 and 2^27 in turn. The
-entries of R were 48 bits wide, for records of up to 2^10 sets. They are 46
-bits now, which holds only the 512-set record, and a longer record needs them
-widened again.
+The section widths hold the sum of the absolute impulse response times the
+largest input, so no bit stream can overflow them. The samples of the loop
+streams peaked at 3,370 to 5,393 in the records checked, so the saturation is
+not reached in use, and it keeps a product below 2^30 for any input. The
+samples are whole numbers with an rms of 85 to 180, and their rounding moved the exact solution of a
+record with no input and 4 levels of dither by up to 0.00011 LSB, against a
+filter with 14 fraction bits whose samples keep 8 of them. That is a tenth of
+the 0.001 LSB that tones near the carrier need.
 
 7.3 Reset test and search test
 ------------------------------
 
 Both testbenches run in Icarus Verilog 13 (``make calibration``, bench
 ``calibration``). The reset testbench holds RSTN low with the codes unknown,
-releases it, drives random codes through a shortened calibration (16-set
-records) until DONE, and resets again between clock edges. It checks all 66
-output bits on every clock and counts every bit that was ever X or Z.
+releases it, drives random codes through a shortened calibration (2 settling
+sets and 16-set records) until DONE, and resets again between clock edges. It
+checks all 66 output bits on every clock and counts every bit that was ever X
+or Z.
 
 The search testbench closes an error-feedback model of the loop's NTF around
 the engine, with true DAC weights of 1.004, 1.993, 4.010 and 8.080 LSB, a
 -6 dBFS tone at 4.0137 MHz and the engine's own dither at the quantizer input,
 and compares the frozen weights with the true ones scaled to an MSB weight of
-8. A second-order CIC was tried first and left the weights up to 0.0043 LSB
-off, so the third-order one was kept. The results of ``make calibration`` at
-the commit that adds this section are given below.
+8. The results of ``signoff sim signoff/dorcal.toml calibration --out
+build/s_cal`` at the commit that adds the bandpass to the RTL are given
+below.
 
 ============================== ==========
 Figure                         Value
 ============================== ==========
 unknown_outputs                0
-reset_checks                   10,501
-search_clocks                  267,276
+reset_checks                   3,329
+search_clocks                  266,804
 search_dither_levels           1
 search_conditioned             1
-search_weight0_error_lsb       -0.00041
-search_weight1_error_lsb       0.00085
+search_weight0_error_lsb       0.00008
+search_weight1_error_lsb       -0.00061
 search_weight2_error_lsb       0.00041
 ============================== ==========
 
@@ -1259,19 +1305,25 @@ The logic bench (``python3 -m dorcal.logic_bench``, the last step of ``make
 calibration``) runs the engine on code streams of the Python loop model and
 prints ``failures``, the number of cases missed. Its reference is
 dorcal/engine.py, a bit-exact model of the RTL's arithmetic and sequence: the
-band filters clock by clock, the nine moments over the record's sets, the
-conditioning test with the RTL's word lengths and the search step by step.
+CIC integrators clock by clock from each record's restart, the combs and
+sections window by window with the RTL's truncations, the nine moments over
+the record's sets, the conditioning test with the RTL's word lengths and the
+search step by step. The conditioning test spans two set strobes, which the
+reference takes as a constant of the sequence.
 
 The engine's dither acts on the loop, so the loop is closed as follows. For
 every case the loop model (dorcal/loop.py, ideal coefficients, no thermal
-noise) is run three times over 3 records and 2^16 clocks, with 1, 2 and 4
-levels of dither whose sign is the engine's own LFSR sequence on every
-falling edge. Each line of the stream file holds the DSIGN and the three codes
-of one clock, and the testbench applies the code of the level that DAMP0 to
-DAMP2 select on that clock. The level changes only between records, and the 8
-settling sets cover the filters' memory, so every set of a record comes from
-the loop run at its own level. The reference takes the same sets from the same
-run, and it does so on its own, without reading anything back from the RTL.
+noise) is run three times over 3 records and 2^16 clocks, with steps of 1, 2
+and 4 levels. Its dither on every clock is the step times the engine's own
+applied sign: the change of DSIGN since the clock before, from the LFSR
+sequence with DSIGN high out of reset. Each line of the stream file holds
+the codes of the three runs for one clock, DSIGN and whether a step was
+applied. The testbench applies the code of the step that DAMP0 to DAMP2 last
+enabled. The step changes only between records, and each record's filters
+restart in its first settling set, after the new step has been enabled, so
+every set of a record comes from the loop run at its own step. The reference
+takes the same sets from the same run, and it does so on its own, without
+reading anything back from the RTL.
 
 A case is missed when any of the checks below fails.
 
@@ -1279,6 +1331,8 @@ A case is missed when any of the checks below fails.
 Check                          Compared with                                 Tolerance
 ============================== ============================================= ==========
 DSIGN on every clock           Sign that the stream was written for          exact
+Step applied on every clock    Change of sign that the stream was written    exact
+                               for (any of DAMP0 to DAMP2 high)
 DAMP0 to DAMP2 on every clock  One of 0, 1, 2 and 4 levels                   exact
 Four weight words at DONE      Bit-exact reference                           0 words
 Dither of the last record      Bit-exact reference                           exact
@@ -1289,11 +1343,11 @@ SNDR of the RTL's weights      SNDR of the floating-point engine's weights   0.5
 
 The SNDR is read on a -3 dBFS tone at 4.0237 MHz through the case's DAC
 without dither, 2^16 points after 4,096 clocks. The floating-point engine
-(dorcal/calibration.py) searches the same record through its own fourth-order
-lowpass, so its weights differ from the RTL's by a few words, the estimation
-noise of one record. That moves the SNDR by a few hundredths of a dB, and 0.5 dB
-is well above it. The weights themselves need no tolerance, because the
-reference is bit-exact.
+(dorcal/calibration.py) filters the same record with the same CIC and rounded
+poles in floating point, and takes its samples at its own phase, so its
+weights differ from the RTL's by a few words. That moves the SNDR by a few
+hundredths of a dB, and 0.5 dB is well above it. The weights themselves need
+no tolerance, because the reference is bit-exact.
 
 A stream file that is missing or garbled, a testbench that does not compile
 or stops with an error, and a report line that is not found all stop the bench
@@ -1302,39 +1356,39 @@ miss of its case. The pytest cases in tests/test_engine.py check these paths
 on the hand-written files tests/cases/streams_garbled.txt and
 tests/cases/streams_short.txt.
 
-The cases and their results are given below, from ``signoff sim
-signoff/dorcal.toml calibration --out build/s_cal`` at the commit that adds
-this section (SNDR in dB).
+The cases and their results are given below, from the run of section 7.3
+(SNDR in dB).
 
 ============== ========= ========= ================== ======== ======== ====== ====== ======
 Case           Tone      Frequency True weights       Dither   Clocks   RTL    Python True
                dBFS      MHz       (LSB)              levels   to DONE  SNDR   SNDR   SNDR
 ============== ========= ========= ================== ======== ======== ====== ====== ======
-tone_6dbfs     -6        4.0137    1.004 1.993 4.010  1        267,307  72.68  72.71  72.71
+tone_6dbfs     -6        4.0137    1.004 1.993 4.010  1        266,827  72.72  72.72  72.71
                                    8.080
-tone_3dbfs     -3        4.0310    0.995 2.012 3.985  1        267,271  73.16  73.16  73.17
+tone_3dbfs     -3        4.0310    0.995 2.012 3.985  1        266,829  73.15  73.15  73.17
                                    7.950
-near_carrier   -6        4.0015    1.006 1.990 4.014  1        267,281  73.68  73.69  73.69
+near_carrier   -6        4.0015    1.006 1.990 4.014  1        266,851  73.69  73.69  73.69
                                    8.040
-exact_carrier  -6        4.0000    1.004 1.993 4.010  1        267,289  72.72  72.71  72.71
+exact_carrier  -6        4.0000    1.004 1.993 4.010  1        266,865  72.71  72.71  72.71
                                    8.080
-tone_20dbfs    -20       3.9720    1.003 2.006 3.980  4        800,775  73.51  73.53  73.54
+tone_20dbfs    -20       3.9720    1.003 2.006 3.980  4        800,063  73.54  73.53  73.54
                                    7.970
-no_input       none                0.994 2.008 3.990  4        800,803  72.83  72.85  72.86
+no_input       none                0.994 2.008 3.990  4        800,085  72.73  72.73  72.86
                                    8.060
 ============== ========= ========= ================== ======== ======== ====== ====== ======
 
-Every case matched the reference word for word, with DSIGN right on every
-clock and CONDITIONED high, so failures is 0 and the logic_bench row is met.
-The RTL's SNDR is within 0.03 dB of the floating-point engine's in every case.
-The no-input and -20 dBFS cases failed the test at 1 and 2 levels and passed
-at 4, and the exact carrier passed at 1 level. The bench, with the reset and
-search testbenches, took 4.7 minutes on one core.
+Every case matched the reference word for word, with DSIGN and the applied
+step right on every clock and CONDITIONED high, so failures is 0 and the
+logic_bench row is met. The RTL's SNDR is within 0.01 dB of the
+floating-point engine's in every case. The no-input and -20 dBFS cases failed
+the test at 1 and 2 levels and passed at 4, and the exact carrier passed at
+1 level. The bench, with the reset and search testbenches, took 6.0 minutes
+on one core beside the planted-fault run.
 
 The planted fault tests/faults/moment_wrong_bit.patch accumulates entry R12
-from bits 1 and 3. Run on the first case alone, it gave the weights 2212, 0
-and 6481 against 2038, 4048 and 8135, and 44.97 dB against 72.71 dB, so the
-case was missed and failures was 1.
+from bits 1 and 3. Run on a copy of the engine with the first case alone, it
+gave the weights 1637, 0 and 6550 against 2034, 4041 and 8129, and 44.33 dB
+against 72.72 dB, so the case was missed and failures was 1.
 
 7.5 Flow
 --------
@@ -1352,70 +1406,61 @@ both corners and prints the worst setup and hold slack, and the violations as
 the detailed router's DRC markers plus check_antennas.
 
 The area of each module is given below, from Yosys synthesis of the module
-alone with the kit's typical Liberty, before and after the changes of this
-section.
+alone with the kit's typical Liberty, before and after the bandpass of
+section 7.1 and the Booth multiplier.
 
 ======================= ======== ========= ======== ========= ==========
 Module                  Cells    Area um2  Cells    Area um2  Registers
                         before   before    after    after     after
 ======================= ======== ========= ======== ========= ==========
-band_filter (each of 4) 1,165    20,617    1,165    20,617    206
-condition_check         3,563    51,888    3,449    49,818    388
-moment_accumulator      2,505    43,311    2,043    36,620    466
-weight_search           3,208    43,065    2,354    33,534    227
+band_filter (4 bits)    4,660    82,468    4,269    71,854    748
+condition_check         3,449    49,818    3,441    49,343    388
+moment_accumulator      2,043    36,620    1,831    33,182    422
+weight_search           2,354    33,534    2,205    31,405    215
 weight_registers        389      5,339     389      5,339     46
-calibration_control     118      2,448     118      2,453     33
-dither_generator        52       1,493     52       1,493     27
-Whole engine            14,737   229,591   13,078   211,130   2,017
+calibration_control     118      2,453     123      2,482     33
+dither_generator        52       1,493     56       1,530     27
+Whole engine            13,078   211,130   12,120   194,040   1,885
 ======================= ======== ========= ======== ========= ==========
 
-The four band filters take 39 % of the area and the registers 47 %. The
-changes below keep every result of the engine bit for bit, as the logic bench
-shows.
+The four band filters of before had 824 registers and twelve 28-bit adders
+at the clock rate. The CIC integrators now take 104 registers and eight
+13-bit adders, and the shared datapath about ten adders of up to 31 bits,
+but the rings still hold 636 registers, because a bandpass at 250 kHz needs
+wide states where the old filter needed none. The entries of R lost 4 bits
+each and the gradient registers 4 bits each.
 
-* The search's step test uses the gradient adder and its shifter (section
-  7.1), so the 68-bit test adder, its shifter and the second 9-way read of R
-  are gone.
-* The accumulator rotates the nine entries through its adder, so they need no
-  write decoder and no read multiplexer.
-* The entries of R are 46 bits, for the 512-set record (section 7.2).
-* Both serial multipliers use their a operand as held by the caller, which
-  keeps it steady for the whole product, and no longer latch it.
-* The settle and record states of the control share one set counter.
-
-The stock flow's synthesis maps the engine to 17,968 cells (234,937 um2,
-2,017 registers), against 20,817 cells (263,552 um2, 2,091 registers) before.
-That is not enough. ``signoff sim signoff/dorcal.toml flow --out
-build/s_flow``, run on the engine before the multipliers were changed (18,269
-cells) with the machine loaded by other runs, was stopped by its 20-minute
-limit in detailed routing. Its steps took the times below (two threads).
+The stock flow's synthesis maps the engine to 17,496 cells (226,675 um2,
+1,885 registers), against 17,968 cells (234,937 um2, 2,017 registers)
+before, so the change of method costs no area but saves little. ``signoff
+sim signoff/dorcal.toml flow --out build/s_flow`` on this engine was stopped
+by its 20-minute limit in detailed routing again, with the machine loaded by
+two other runs. Its steps took the times below (two threads), read from the
+flow's logs.
 
 ======================================== ==========
 Step                                     Time
 ======================================== ==========
-Synthesis                                0.5 min
+Synthesis                                0.6 min
 Floorplan and power grid                 0.3 min
-Placement, global and detailed           2.8 min
-Clock tree and repair                    0.8 min
-Global route, of which pin access 5.1    5.9 min
-Detailed route, pin access again         5.1 min
-Detailed route, first iteration          20 % in 3 min
+Placement, global and detailed           3.0 min
+Clock tree and repair                    1.1 min
+Global route, with pin access            5.8 min
+Detailed route, pin access again         4.3 min
+Detailed route, first iteration          40 % in 3.9 min
 ======================================== ==========
 
-Pin access runs twice and alone takes 10 minutes (20 minutes of processor
-time), about 30 ms of processor time per instance, and the first routing
-iteration would take about 15 minutes more. Even with no routing at all the
-flow would need 15 minutes, so the engine would have to be several times
-smaller, or pin access much faster on this kit, for it to finish in 10 to 12
-minutes. The tracks on the cells' grid are not the cause. Pin access on the
-same placed database with the platform's own tracks found 1,377 unique
-instance patterns, against 72, and had not finished after 8 minutes, so the
-project's tracks are kept. The remaining area is mostly the band filters (824 registers and
-twelve 28-bit adders at the clock rate) and the 414 registers of R, which the
-method needs. The condition test and the search take 5,803 cells, and made
-bit-serial, with one adder and one multiplier shared with the accumulator,
-they would shrink to a fraction of that. That is the next step. The
-logic_route, logic_setup_slack and logic_hold_slack rows are not met.
+Pin access ran on 18,091 instances and found 81 unique instance patterns.
+The first routing iteration had 808 violations at 40 %, and would take
+about 10 minutes in all, so the flow would need about 25 minutes. As found
+before, pin access costs about 30 ms of processor time per instance, and the
+flow can only finish within 10 to 12 minutes with an engine of a third of
+today's cells. The condition test and the search together are still 5,646
+cells. Made bit-serial, with one adder and the Booth multiplier shared
+with the accumulator, and with the filter rings narrowed to what the loop's
+streams need (their samples peaked at 5,393 against a bound of about 184,000),
+the engine would come near that. The logic_route, logic_setup_slack and
+logic_hold_slack rows are not met.
 
 8 Loop model and calibration
 ============================
@@ -1544,9 +1589,12 @@ a larger input pair in OTA 1, which is not done here.
 8.2 Calibration engine
 ----------------------
 
-The engine filters each bit stream with a second-order Butterworth bandpass
-from 10 to 40 kHz (four poles), decimates by 64 and removes the mean, and
-accumulates the 4 x 4 second-moment matrix R. The MSB weight is held at 8,
+The engine decimates each bit stream by 64 through a second-order CIC,
+filters it at the decimated rate (250 kHz) with a second-order Butterworth
+bandpass from 10 to 40 kHz (four poles, rounded to 1/64 as in the RTL,
+section 7.1), and accumulates every second output into the 4 x 4
+second-moment matrix R. The bandpass has two zeros at DC, so no mean is
+removed. The MSB weight is held at 8,
 and a coordinate search with step halving from 1/8 to 1/2048 LSB, in 15-bit
 words, minimizes w'Rw over the three lower weights. Each step size is swept
 until no single step lowers the band power. The engine also solves R
@@ -1567,8 +1615,8 @@ The settings are given below.
 ======================= =====================================
 Setting                 Value
 ======================= =====================================
-band filter             bandpass 10 to 40 kHz, 4 poles
-decimation              64
+band filter             CIC by 64, bandpass 10 to 40 kHz, 4 poles
+decimation              64, then every second output for R
 dither                  differenced sign, steps 1, 2, 4 levels
 pre-record              2^14 clocks a dither step
 calibration record      2^20 - 2^16 clocks
@@ -1662,17 +1710,40 @@ with its scratch run and its figures.
    with the white noise alone gave 0.0007 to 0.0021 LSB. A quieter OTA 1 is
    the next step.
 
-The engine now differs from the first cut in two ways, which the RTL engine
-must follow: the band filter is the bandpass of 8.2 in place of the 10 kHz
-lowpass, and the dither generator drives the enable of the chosen step with
-the change of the pseudo-random sign and DSIGN with the sign itself. The
-search, the record lengths, the condition test and the steps are unchanged.
+The RTL engine follows both changes (section 7). So that one bandpass
+datapath serves the four bits at the decimated rate, the model's filter then
+became a second-order CIC by 64 followed by the bandpass at 250 kHz with its
+poles rounded to 1/64, and R takes every second output (125 kHz, still above
+twice the band's upper edge). The search, the record lengths, the condition
+test and the steps are unchanged. The model bench at tt gave the figures
+below before and after that change (``signoff sim signoff/dorcal.toml model
+--corner tt --samples 0 --out build/s_model``, the second run beside the
+logic bench).
+
+============================== ============== ==============
+Figure                         Bandpass at    CIC and
+                               16 MHz         bandpass at
+                                              250 kHz
+============================== ============== ==============
+``sndr_db``                    67.00          67.25
+``sndr_loss_db``               1.21           0.86
+``converge_clocks``            1,033,904      1,034,000
+``weight_error_lsb``           0.0083         0.0083
+``search_distance_lsb``        0.00028        0.00046
+``condition_max``              9.36           9.43
+bench time                     8.5 min        6.8 min
+============================== ============== ==============
+
+``model_sndr``, ``model_sndr_loss`` and ``model_convergence`` are met at tt
+with both filters. The 96 more clocks are six more search trials, well
+inside the 14,576 clocks left below 2^20. The other corners of 8.4 were not
+run again with the new filter.
 
 8.4 Figures
 -----------
 
 The figures below are from ``signoff sim`` runs of the model bench at the
-four corners with no mismatch, on the loaded build machine with two other
+four corners with no mismatch, with the bandpass at 16 MHz that 8.3 replaced, on the loaded build machine with two other
 whole-modulator runs going (tt and ss_hot one after the other, then ss_cold
 and ff_cold side by side). Every figure is from the model on schematic block
 runs. SNDR rows are worst cases over the 24 cases.

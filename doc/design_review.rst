@@ -58,8 +58,10 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - The search works on the band's second-moment matrix over the whole
        record.
      - Model rows over seeds (model bench). The logic bench checks the RTL's
-       weights, word for word, against a bit-exact model of the search on the
-       same records (``logic_bench``, design notes, section 7.4).
+       weights, word for word, against a bit-exact model of its band filter
+       (CIC and bandpass at 250 kHz, as in the model) and of the search on the
+       same records, and all six cases match (``logic_bench``, design notes,
+       section 7.4).
    * - R5
      - An exact 4 MHz carrier hides DAC errors and makes bits 0 and 1
        collinear.
@@ -67,8 +69,10 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Dither while calibrating; the model's tone set includes one within
        2 kHz of 4 MHz.
      - Model rows (model bench). The dither capacitors are built in
-       integrator 3 and held off. The logic bench runs the RTL with its own
-       dither on a tone 1.5 kHz from 4 MHz and on an exact 4 MHz carrier
+       integrator 3 and held off. The RTL enables the step only when DSIGN
+       changes, as the model does. The logic bench runs it with its own
+       dither on a tone 1.5 kHz from 4 MHz and on an exact 4 MHz carrier,
+       and checks DSIGN and the enabled step on every clock
        (``logic_bench``).
    * - R6
      - Without a reset every OTA starts open loop and the first latch gives an
@@ -117,8 +121,9 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Serious
      - Dither raised in steps until the condition number is below 10.
      - Model cases at no input, -20 dBFS and an exact carrier (model bench).
-       The logic bench runs the RTL on the same three, and the no-input and
-       -20 dBFS cases raise the dither to 4 levels (``logic_bench``).
+       The logic bench runs the RTL on the same three with the model's
+       differenced dither, and the no-input and -20 dBFS cases raise the
+       dither to 4 levels (``logic_bench``).
    * - R13
      - The search grid and an ill-conditioned matrix lose more than 1.5 dB.
      - Serious
@@ -174,8 +179,8 @@ not yet built stands in ``signoff/pending`` until that part exists.
        itself and records again with more dither when it is 10 or more.
      - A model case whose input level changes between records is not built
        yet. The logic bench shows the RTL testing each record on its own R
-       and recording again with more dither, bit for bit with the reference
-       (``logic_bench``).
+       and recording again with more dither, with its filters restarted for
+       every record, bit for bit with the reference (``logic_bench``).
    * - C3
      - Only the mid comparator's offset was to be measured; the outer ones,
        whose references sit at 0.125 V and 0.475 V, are worse.
@@ -196,7 +201,9 @@ not yet built stands in ``signoff/pending`` until that part exists.
        times out in CI). The engine's SDC captures the codes 25 ns after the
        falling edge and times DSIGN to the next one, with 5 % derates
        (``logic_setup_slack``, ``logic_hold_slack``). The flow does not finish
-       within its 20 minutes yet (design notes, section 7.5).
+       within its 20 minutes yet: with the bandpass engine (17,496 cells) it
+       was 40 % into the first detailed-routing iteration when stopped
+       (design notes, section 7.5).
 
 2 Review of the first cut
 =========================

@@ -10,40 +10,40 @@ from dorcal.measure import MeasureError
 # ------------------------------------------------------------------------------
 # Word lengths and sequence, as in rtl/
 # ------------------------------------------------------------------------------
-DECIMATION     = 64
-SET_CLOCKS     = 2 * DECIMATION   # R takes every second filter output
-CIC_WIDTH      = 13
+DECIMATION      = 64
+SET_CLOCKS      = 2 * DECIMATION   # R takes every second filter output
+CIC_WIDTH       = 13
 FILTER_FRACTION = 8
-SAMPLE_WIDTH   = 16
-SAMPLE_LIMIT   = (1 << (SAMPLE_WIDTH - 1)) - 1
-INPUT_WIDTH    = CIC_WIDTH + 1
-FIRST_WIDTH    = INPUT_WIDTH + 1 + FILTER_FRACTION
-SUM_WIDTH      = INPUT_WIDTH + 3 + FILTER_FRACTION
-SECOND_WIDTH   = INPUT_WIDTH + 7 + FILTER_FRACTION
-OUTPUT_WIDTH   = INPUT_WIDTH + 5 + FILTER_FRACTION
-FILL_WINDOWS   = 3
-MOMENT_WIDTH   = 42
-WEIGHT_WIDTH   = 15
-FRACTION       = 11
-GRADIENT_WIDTH = MOMENT_WIDTH + WEIGHT_WIDTH + 4
-TOP_SHIFT      = FRACTION - 3
-SWEEP_LIMIT    = 63
-ENTRY_WIDTH    = 16
-TERM_WIDTH     = 34
-OPERAND_WIDTH  = 18
-PRODUCT_WIDTH  = TERM_WIDTH + OPERAND_WIDTH
-SETTLE_SETS    = 32
-RECORD_SETS    = 2048
-CHECK_SETS     = 2
-LEVELS         = (1, 2, 4)
-LFSR_SEED      = 0x5A3C96
+SAMPLE_WIDTH    = 16
+SAMPLE_LIMIT    = (1 << (SAMPLE_WIDTH - 1)) - 1
+INPUT_WIDTH     = CIC_WIDTH + 1
+FIRST_WIDTH     = INPUT_WIDTH + 1 + FILTER_FRACTION
+SUM_WIDTH       = INPUT_WIDTH + 3 + FILTER_FRACTION
+SECOND_WIDTH    = INPUT_WIDTH + 7 + FILTER_FRACTION
+OUTPUT_WIDTH    = INPUT_WIDTH + 5 + FILTER_FRACTION
+FILL_WINDOWS    = 3
+MOMENT_WIDTH    = 42
+WEIGHT_WIDTH    = 15
+FRACTION        = 11
+GRADIENT_WIDTH  = MOMENT_WIDTH + WEIGHT_WIDTH + 4
+TOP_SHIFT       = FRACTION - 3
+SWEEP_LIMIT     = 63
+ENTRY_WIDTH     = 16
+TERM_WIDTH      = 34
+OPERAND_WIDTH   = 18
+PRODUCT_WIDTH   = TERM_WIDTH + OPERAND_WIDTH
+SETTLE_SETS     = 32
+RECORD_SETS     = 2048
+CHECK_SETS      = 2                # set strobes within the 367-clock test
+LEVELS          = (1, 2, 4)
+LFSR_SEED       = 0x5A3C96
 
 # The first code after RSTN rises is captured on the third rising edge,
 # behind the two flops of the reset synchronizer.
 FIRST_CLOCK = 3
 
-# Rising edge of the first set strobe (sample_ready), counted from the edge
-# on which RSTN is sampled high as 1.
+# Rising edge of the first set strobe, counted from the first edge after RSTN
+# rises as 1.
 FIRST_STROBE = 70
 
 # moment entry of each (row, column) of R

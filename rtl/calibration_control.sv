@@ -6,9 +6,9 @@
 // and a record that fails the test is discarded and taken again with twice
 // the dither, up to 4 levels. The last record is searched whether it passed
 // or not. Three records of 32 + 2048 sets of 128 clocks and the search take
-// 2^19.6 clocks, inside the 2^20 allowed. The filters restart in the second
-// set of settling, when the dither of the new level is certain to have been
-// applied: the LFSR never holds its sign for more than 23 clocks.
+// 2^19.6 clocks, inside the 2^20 allowed. The filters restart 60 to 187
+// clocks into the settling, by when the new step has certainly been applied,
+// because the LFSR never holds its sign for more than 23 clocks.
 module calibration_control #(
     parameter int SETTLE_SETS = 32,
     parameter int RECORD_SETS = 2048

@@ -22,14 +22,14 @@ Every block is transistors on the kit's devices: bias (beta multiplier with
 start-up), three two-stage Miller OTAs with switched-capacitor common-mode
 feedback, the integrators' capacitor branches, the 8-4-2-1 cap_cmim DAC, 15
 StrongARM comparators on an rppd ladder, a thermometer-to-binary encoder and
-the clock generator, the last two of kit standard cells. A first cut of the
-calibration engine (SystemVerilog, rtl/) passes its reset test and its logic
-bench, which checks it word for word against a bit-exact model on streams of
-the loop model, and its flow does not finish yet. The loop model takes its
+the clock generator, the last two of kit standard cells. The calibration
+engine (SystemVerilog, rtl/) passes its reset test and its logic bench, which
+checks it word for word against a bit-exact model on streams of the loop
+model, and its flow does not finish yet. The loop model takes its
 coefficients, dither steps and noise (kT/C and the OTAs' .noise runs, as
-estimates) from the netlist and block runs at its corner, and its Python
-calibration engine uses a differenced dither and a 10 to 40 kHz band (design
-notes, section 8). The DAC layout is not built yet (see
+estimates) from the netlist and block runs at its corner. Both the model's
+Python engine and the RTL use a differenced dither and a CIC decimator
+followed by a 10 to 40 kHz bandpass (design notes, sections 7 and 8). The DAC layout is not built yet (see
 `signoff/pending`).
 
 ## Ports
@@ -72,6 +72,7 @@ schematic. None is from an extracted layout yet.
 | Model: SNDR loss against an ideal DAC | at most 1.5 dB | 4.3 dB (missed) | ss_hot |
 | Model: clocks to record and search | at most 1,048,576 | 1,034,064 | tt |
 | Engine: unknown outputs after reset | 0 | 0 | Icarus |
+| Engine: logic bench failures | 0 | 0 | Icarus |
 | Integrator 1 settling, project row | at most 24 ns | 20.1 ns | ss_hot |
 | Integrator 2 settling, project row | at most 26 ns | 23.6 ns | ss_hot |
 | Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.05, 8.19 mV | 40 samples at tt |
