@@ -1835,27 +1835,31 @@ the plan's 5 minutes, by about the settling deck, and the SNDR cases take
 
 The fault int2_large_feedback draws integrator 2's feedback capacitors as
 17.28 um squares in place of 16.28 um (tests/faults/int2_large_feedback.patch).
-Cf2 is then 12.6 % large and g c falls to 1.78, which moves the resonator
-below the band. No block bench has a row on Cf2, so the fault is aimed at
-the model bench's ``model_convergence`` row, which the clean copy meets at
-the four corners. Planted by hand in a copy of the project and run with
-``signoff sim`` at tt, it gave the figures below, against the clean run of
-8.4.
+Cf2 is then 12.6 % large and g c falls to 1.77, which moves the resonator's
+NTF zero 288 kHz below 4 MHz, out of the band. No block bench has a row on
+Cf2, so the fault is aimed at the model bench. The project row
+``model_notch`` holds the NTF zero within 20 kHz of 4 MHz. On a clean copy
+it was -2.3 to -5.1 kHz at the four corners (model bench on the extracted
+DAC, section 9.3).
 
-============================== ============ ============
-Figure                         Clean        Fault
-============================== ============ ============
-``gc``                         1.9970       1.7733
-NTF zero                       3.997 MHz    3.712 MHz
-``sndr_db``                    67.00        46.79
-``converge_clocks``            1,033,904    1,984,144
-============================== ============ ============
+Planted by hand in a copy of the project and run with ``signoff sim`` at tt,
+first with the model's first cut and then with the engine of section 7
+(CIC decimator and 10 to 40 kHz bandpass), it gave the figures below.
 
-The condition test failed on a record, so the engine recorded again, and
-``model_convergence`` and ``model_sndr`` are both missed. ``model_sndr`` is
-not the fault's row, because the clean copy misses it at ss_hot. The faults
-check of the sign-off was not run here, because it runs the model bench at
-four corners twice.
+============================== ============ ============ ============
+Figure                         Clean, first Fault, first Fault, now
+============================== ============ ============ ============
+``gc``                         1.9970       1.7733       1.7733
+NTF zero                       3.997 MHz    3.712 MHz    3.712 MHz
+``sndr_db``                    67.00        46.79        47.42
+``converge_clocks``            1,033,904    1,984,144    1,034,000
+============================== ============ ============ ============
+
+With the first cut of the engine the condition test failed on a record and
+the engine recorded again, so the fault was first aimed at
+``model_convergence``. With the present band filter it records once, so that
+row no longer catches it, and ``model_notch`` was added as the fault's row.
+``model_sndr`` is not used, because the clean copy misses it at ss_hot.
 
 9 DAC layout
 ============
@@ -1986,7 +1990,8 @@ Two benches of signoff/dorcal.toml were run again at tt, nominal, on the
 extracted core (``signoff sim signoff/dorcal.toml BENCH --corner tt
 --samples 0``). The settling bench gave 14.1 ns for integrator 1 and 14.6 ns
 for integrator 2. The model bench, with a = 1.026, gave the figures below
-against its tt column in 8.3.
+against its tt column in 8.3. That run was of the first cut of the model,
+with the plain dither and the 10 kHz lowpass.
 
 ======================= ============= ==============
 Figure                  Schematic     Extracted core
@@ -1999,10 +2004,26 @@ Figure                  Schematic     Extracted core
 ======================= ============= ==============
 
 The case at -20 dBFS with seed 1 passed the condition test on its pre-record,
-failed it on the record and was recorded again, so ``model_convergence`` is
-missed at tt (limit 2^20 clocks). The worst SNDR is the case at -20 dBFS with
-seed 3. The other corners and the whole-modulator rows were not run on the
-extracted core.
+failed it on the record and was recorded again, so ``model_convergence`` was
+missed at tt (limit 2^20 clocks).
+
+With the model of section 8 (differenced dither, 10 to 40 kHz band, OTA
+noise), the model bench was run on the extracted core at the four corners
+(``signoff sim signoff/dorcal.toml model --corner C --samples 0``, at the
+commit that merges the layout with that model). No case was recorded twice.
+
+=================== ========= ========= ========= =========
+Figure              tt        ss_hot    ss_cold   ff_cold
+=================== ========= ========= ========= =========
+``sndr_db``         66.87     65.13     67.70     67.98
+``sndr_loss_db``    1.45      2.59      1.33      1.08
+``converge_clocks`` 1,034,016 1,033,952 1,034,016 1,033,920
+=================== ========= ========= ========= =========
+
+``model_sndr`` and ``model_sndr_loss`` are missed at ss_hot only, and
+``model_convergence`` is met at every corner. The 2.6 % larger DAC charge
+lowers the STF's gain at 4 MHz by about 0.2 dB (b/a), which the tone rows of
+the whole modulator will show. It was not trimmed out here.
 
 10 Corner crossings
 ===================

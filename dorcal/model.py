@@ -476,6 +476,11 @@ def swing_limits(blocks):
                      PLAN["quantizer_levels"]])
 
 
+def notch_hz(lp):
+    """Frequency of the resonator's NTF zero."""
+    return float(np.abs(np.angle(loop.ntf_zeros(lp)[0])) / (2 * np.pi) * loop.CLOCK_HZ)
+
+
 def report(blocks, lp, budget, unit, noise, lanes, results, minutes):
     print("block parameters (model), corner " + os.environ.get("SIGNOFF_CORNER", "?"))
     print(f"  DAC weights, dac run          {' '.join(f'{value:.5f}' for value in blocks.weights)} levels")
@@ -488,9 +493,8 @@ def report(blocks, lp, budget, unit, noise, lanes, results, minutes):
     print(f"  poles                         {' '.join(f'{value:.6f}' for value in lp.pole)}")
     print(f"  settled gains                 {' '.join(f'{value:.6f}' for value in lp.gain)}")
     print(f"  g c as transferred            {lp.gc:.5f}  (capacitors from the netlist)")
-    zeros = loop.ntf_zeros(lp)
-    centre = np.abs(np.angle(zeros[0])) / (2 * np.pi) * loop.CLOCK_HZ
-    print(f"  NTF zero                      {centre / 1e6:.5f} MHz, radius {np.abs(zeros[0]):.6f}")
+    radius = np.abs(loop.ntf_zeros(lp)[0])
+    print(f"  NTF zero                      {notch_hz(lp) / 1e6:.5f} MHz, radius {radius:.6f}")
     print(f"  comparator offsets            plan sigma {PLAN['offset_sigma_mv']} mV, seed {OFFSET_SEED}")
     print(f"  dither steps, int3_sc         {' '.join(f'{value:.3f}' for value in dither_steps(blocks))} levels"
           f" at VDDD {blocks.vddd:g} V, differenced sign")
@@ -561,6 +565,7 @@ def report(blocks, lp, budget, unit, noise, lanes, results, minutes):
     print(f"dither_cases_over_range = {over:d}")
     print(f"thermal_noise_dbfs = {power_sum_db(list(budget.values())):.4f}")
     print(f"gc = {lp.gc:.6f}")
+    print(f"notch_offset_khz = {(notch_hz(lp) - loop.CENTRE_HZ) / 1e3:.4f}")
     for name, value in minutes.items():
         print(f"{name}_minutes = {value:.3g}")
 
