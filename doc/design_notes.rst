@@ -2094,4 +2094,22 @@ The OTA gain at ff_hot_low is the lowest of any corner run so far, 2.5 dB above
 the limit, at the highest bias current. At 13.6 uA the OTAs still settle in
 14.1 ns. ss_cold, with 13.1 uA, is judged in CI already.
 
-MODULATOR_CROSSING
+The whole modulator ran once at ff_hot_low in the same run of
+``make crossings`` (commit df0c33f, schematic DAC, 34 reset clocks and 400
+counted, four times the bench's time-out). It took 76.8 minutes of simulation
+on one core and met every row that its bench prints, as the table below
+gives. model_agreement had no figure, because the model was not yet run
+beside the transistors at that commit.
+
+================== ============== ==============
+Figure             ff_hot_low     Limit
+================== ============== ==============
+tone_error_db      -0.066 dB      within 0.5 dB
+end_code_clocks    0              0
+power_mw           4.20 mW        6 mW (at tt)
+code_delay_ns      2.13 ns        at most 25 ns
+dac_margin_ns      2.48 ns        at least 0 ns
+================== ============== ==============
+
+No block or the loop stopped working at a crossing, so nothing was mended,
+and no crossing became a project row.
