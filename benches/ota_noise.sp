@@ -13,7 +13,10 @@
 * Integrating network
 * ------------------------------------------------------------------------------
 * The branch that the noise is referred to (cs) is driven from ip and in, the
-* other sampled branches (cx) are grounded as at the end of the phase.
+* other sampled branches (cx) are grounded as at the end of the phase. rf and
+* rg only hold the DC of the summing nodes, which the switches set in the
+* modulator, so they are noiseless. Their noise current, integrated on Cf,
+* otherwise rose as 1/f2 and made half of the output noise at 10 to 40 kHz.
 
 .subckt network op on sp sn ip in vcmi cf=1p cs=1p cx=1p cl=1p
 xfp  op sn cap_cmim   w={side(cf)} l={side(cf)}
@@ -28,10 +31,10 @@ xwsp sp 0  cparasitic C=50f
 xwsn sn 0  cparasitic C=50f
 xwop op 0  cparasitic C=30f
 xwon on 0  cparasitic C=30f
-rfp  op sn 10g
-rfn  on sp 10g
-rgp  sp vcmi 100meg
-rgn  sn vcmi 100meg
+rfp  op sn 10g noisy=0
+rfn  on sp 10g noisy=0
+rgp  sp vcmi 100meg noisy=0
+rgn  sn vcmi 100meg noisy=0
 .ends
 
 * Differential drive from one source, which .noise needs as its reference

@@ -392,6 +392,92 @@ at ff_cold takes 13.1 ns against 12.5 ns before, as its output stage runs at
 less current. Integrator 1 took 20.12 ns at ss_hot before the change and 20.13
 ns after it.
 
+3.7 Noise of OTA 1
+------------------
+
+The model bench put OTA 1 at 5.36 units of the input branch's kT/C against
+the plan's 2, with a 1/f coefficient K of 4.1e-9 V2 (265 uV rms from 0.1 to
+10 kHz). Each device's share was read from the ota_noise deck's stage 1 at
+tt, with the per-device densities of .noise integrated over 1 kHz to 1 GHz
+(the folded white part) and over 10 to 40 kHz (the calibration band).
+
+Half of the output noise from 10 to 40 kHz came from the deck itself. The
+100 Mohm resistors that hold the summing nodes at their DC drive their noise
+current into Cf, which rises as 1/f2 at the output, and the fit read it as
+flicker of OTA 1. They stand for the switches of the modulator, whose kT/C
+is counted on its own, so the deck now makes rf and rg noiseless. K then fell
+to 8.6e-10 V2 and the calibration band's noise to 102 uV rms. The folded
+figure rose from 5.36 to 6.14 units, because the smaller K no longer took
+part of the white noise away with the 1/f part.
+
+The following table gives the shares of OTA 1's devices in its output noise
+with the quiet resistors, as first drawn. Each figure counts both devices of
+a pair.
+
+=====================  ==================  ==================
+Device                 1 kHz to 1 GHz      10 to 40 kHz
+=====================  ==================  ==================
+input pair M1          48 %                70 % (55 % 1/f)
+NMOS sinks M3          24 %                16 % (15 % 1/f)
+top sources M6         16 %                14 % (13 % 1/f)
+nulling resistors RZ   11 %                below 1 %
+M10 and M11            5 %                 below 1 %
+=====================  ==================  ==================
+
+The sinks ran at a gm of 1.28 mS against 1.44 mS for the input pair, with
+0.18 V of saturation voltage in the 0.23 V of the fold nodes. The folded
+figure is the white density times the closed-loop bandwidth, which follows
+gm1/Cc, so a larger gm1 alone does not lower it. The attempts are given in
+the next table, all at tt in the ota_noise deck with the quiet resistors,
+with integrator 1's settling at ss_hot from the settling bench (the first
+row from section 3.6). The input density is that at 4 MHz referred to the
+input branch, and the folded figure is in units of the input branch's kT/C.
+
+==========================================  ===========  =======  ========  ========  =========
+Change                                      Density      Folded   K         0.1-10k   int1
+==========================================  ===========  =======  ========  ========  =========
+none                                        26.9 nV/rHz  6.14 u   8.6e-10   102 uV    20.1 ns
+1: M1 L 0.5 to 0.75 um                      31.1 nV/rHz  7.00 u   1.0e-9    114 uV    not run
+2: M1 W 152 to 228 um in 24 fingers         25.5 nV/rHz  6.11 u   8.6e-10   106 uV    not run
+3: NMOS mirrors at half width               25.8 nV/rHz  5.58 u   8.5e-10   101 uV    24.03 ns
+4: 3 with MCN at L = 1 um                   25.9 nV/rHz  5.72 u   8.6e-10   102 uV    20.76 ns
+5: NMOS mirrors at 0.75 of their width      not run      not run  not run   not run   21.75 ns
+==========================================  ===========  =======  ========  ========  =========
+
+A longer input pair loses gm1 and a wider one raises the bandwidth with it,
+and K did not fall with either's larger gate area. Change 3 narrows every
+device on ``vbn`` (MBN, M3, MPF, MPC and MBC2) by the same factor, so the
+currents stay and the overdrive rises. The sinks' gm fell to 0.92 mS, but
+their saturation voltage of 0.22 V then filled the fold nodes' 0.24 V, and
+at ss_hot integrator 1 took 24.03 ns against the 24 ns budget. Change 4
+lengthens the cascode bias diode MCN, which lifts the fold nodes to 0.29 V
+at tt and gives the settling back. It is kept. The sinks' gm is 0.95 mS,
+0.66 of the input pair's, and their share of the folded noise falls from 24
+to 20 %. The top sources now carry 29.5 uA against 33.1 uA, and OTA 1 draws
+1,489 uW at tt against 1,508 uW (operating point of the ota_noise deck).
+
+The following table gives OTA 1's figures in the loop-gain bench (lower of
+its two phases) and integrator 1's settling with change 4, beside the gain
+of the same bench before it and the settling of section 3.6.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     Gain before  Gain         PM           CM PM        int1 before  int1
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         80.0 dB      80.5 dB      68.6 deg     72.2 deg     13.7 ns      13.83 ns
+ss_hot     74.7 dB      71.4 dB      71.5 deg     73.2 deg     20.1 ns      20.76 ns
+ss_cold    80.4 dB      82.0 dB      69.8 deg     72.0 deg     15.8 ns      15.29 ns
+ff_cold    83.1 dB      84.5 dB      66.0 deg     69.9 deg     8.9 ns       11.21 ns
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The phase margins moved by 0.5 degrees or less and the common-mode margins
+rose by 1.0 to 1.5 degrees. The gain at ss_hot fell by 3.3 dB, and
+integrator 1 at ff_cold is 2.3 ns slower than before, both well inside their
+rows.
+
+The noise left is mostly that of the input pair and of Cc itself. A further
+cut calls for a larger Cc with gm1 raised to match, at more tail current,
+which was not tried.
+
 4 Quantizer
 ===========
 
@@ -1500,7 +1586,8 @@ in a transient.
 The ota_noise deck runs .noise (Sparse 1.3, because KLU gives wrong noise)
 on each OTA in its integrating network, biased from a bias cell, with the
 branch that the noise is referred to driven by one source: the input branch
-Cs1 for OTA 1, Cs2 for integrator 2 and c1 for integrator 3. The reader
+Cs1 for OTA 1, Cs2 for integrator 2 and c1 for integrator 3. The resistors
+that hold the summing nodes' DC are noiseless (section 3.7). The reader
 integrates the densities that the deck writes, because ngspice gave
 ``inoise_total`` as NaN on every run after the first. Each stage gives the
 input-referred noise in the signal band and in the calibration band, and
@@ -1526,20 +1613,22 @@ input branch   -86.7        1.00     1.0
 DAC            -89.7        0.50     0.5
 resonator      -88.4        0.67     0.7
 integrator 2   -84.4        1.67     2.0
-OTA 1          -79.4        5.36     2.0
-OTA 2          -81.2        3.53     none
-total          -75.6                 -77.5 dBFS
+OTA 1          -79.1        5.72     2.0
+OTA 2          -79.9        4.75     none
+total          -75.1                 -77.5 dBFS
 ============== ============ ======== ==============
 
-OTA 1's folded noise is 2.7 times the plan's allowance, and OTA 2 has no
-allowance in the plan, so the total at tt is 1.9 dB above the plan's budget
-at 125 C. The
-input-referred density of OTA 1 at 4 MHz is 27 nV/sqrt(Hz) at the
-modulator's input (-90.4 dBFS over the band), and its output noise spreads
-over about 100 MHz, which the sampling folds by 13. Its 1/f noise is
-K = 4.1e-9 V2 (2.0 uV/sqrt(Hz) at 1 kHz), 265 uV rms from 0.1 to 10 kHz,
-about 40 times the branches' kT/C (6 uV) in the same band. Both call for
-a larger input pair in OTA 1, which is not done here.
+OTA 1's folded noise is 2.9 times the plan's allowance, and OTA 2 has no
+allowance in the plan, so the total at tt is 2.4 dB above the plan's budget
+at 125 C. The input-referred density of OTA 1 at 4 MHz is 26 nV/sqrt(Hz)
+at the modulator's input (-90.7 dBFS over the band), and its output noise
+spreads over about 100 MHz, which the sampling folds by 13. Its 1/f noise
+is K = 8.6e-10 V2 (0.93 uV/sqrt(Hz) at 1 kHz), 102 uV rms from 0.1 to
+10 kHz, about 17 times the branches' kT/C (6 uV) in the same band. Before
+the deck's resistors were made quiet the budget gave OTA 1 5.36 units,
+OTA 2 3.53 units and a total of -75.6 dBFS, with K = 4.1e-9 V2 and 265 uV
+rms for OTA 1. Section 3.7 gives the shares of OTA 1's devices and the
+changes tried.
 
 8.2 Calibration engine
 ----------------------
@@ -1707,6 +1796,24 @@ with no input, judged at 4.0371 MHz, where it costs 0.1 dB. The tones were
 dither steps are 10 % smaller and OTA 1's noise is 0.9 dB higher. The three
 seeds of the 3.985 MHz case spread by 1.7 dB at ss_hot, so the shortfall
 there is of the order of that spread.
+
+After the quiet resistors of the ota_noise deck and the NMOS mirrors of
+section 3.7, the model bench was run again at tt and ss_hot (no mismatch).
+The following table gives those runs beside a run at tt just before the
+change. ss_cold and ff_cold were not run again.
+
+============================== ============ ========== ========== ==============
+Figure                         tt, before   tt         ss_hot     Limit
+============================== ============ ========== ========== ==============
+``sndr_db``                    66.87        66.92      66.41      at least 66
+``sndr_loss_db``               1.45         1.18       1.79       at most 1.5
+``converge_clocks``            1,034,016    1,033,920  1,034,000  at most 2^20
+``weight_error_lsb``           0.0069       0.0045     0.0028
+``thermal_noise_dbfs``         -75.6        -75.1      -74.2
+============================== ============ ========== ========== ==============
+
+``model_sndr`` is now met at ss_hot, and ``model_sndr_loss`` is still missed
+there by 0.3 dB.
 
 8.5 Dither swing
 ----------------

@@ -40,8 +40,8 @@ not yet built stands in ``signoff/pending`` until that part exists.
      - Each source is budgeted with its own gain (section 6 of the plan).
      - The model bench's noise budget, printed per source: kT/C of each
        branch, and OTA 1 and OTA 2 from .noise runs in their networks, folded
-       into a clock (estimates). At tt OTA 1 is 5.4 units against 2 and the
-       total -75.6 dBFS against -77.5 (design notes, section 8.1).
+       into a clock (estimates). At tt OTA 1 is 5.7 units against 2 and the
+       total -75.1 dBFS against -77.5 (design notes, section 8.1).
    * - R3
      - Finite gain or settling of integrator 2 detunes the resonator; 3 % of
        g c moves the notch to 3.88 MHz.
@@ -131,8 +131,9 @@ not yet built stands in ``signoff/pending`` until that part exists.
        OTA 1's 1/f noise in the band, not from the search, which ends within
        0.0003 LSB of the exact solution. A differenced dither and a 10 to
        40 kHz band brought the loss to 1.21 dB at tt and 1.93 to 2.43 dB at
-       the other corners, where OTA 1's noise still limits it (design notes,
-       sections 8.3 and 8.4).
+       the other corners. With the noise bench's own resistors made quiet,
+       OTA 1's 1/f noise fell by a factor of 4.8, and the loss is 1.18 dB at
+       tt and 1.79 dB at ss_hot (design notes, sections 3.7, 8.3 and 8.4).
    * - R14
      - The plan's GBW leaves integrator 1 unsettled at the end of phase 1.
      - Moderate

@@ -31,26 +31,26 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MREF l=1u w=10u ng=2 m=1 model=
 T {IB diode, L 1 matches every PMOS mirror} 130 138 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MBN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {20 uA into the NMOS reference} 550 138 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MBN l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS reference, L 2 like M3, MPF and MPC} 550 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MBN l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS reference, 5 um for a high overdrive in every NMOS mirror} 550 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 100 0 0 {name=MBN3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {20 uA into the second-stage reference} 970 138 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 540 0 0 {name=MBS l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second-stage reference, L 2 like M11} 970 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=MBC1 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {10 uA into the cascode bias} 1390 138 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=MCN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {narrow L 0.5 diode puts the fold nodes near 0.25 V} 1390 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=MCN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 1 diode lifts the fold nodes to 0.29 V, headroom for M3} 1390 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 100 0 0 {name=MCP l=1u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {narrow diode leaves about 0.25 V across M6} 1810 138 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 540 0 0 {name=MBC2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 uA out of the PMOS cascode bias} 1810 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 540 0 0 {name=MBC2 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 uA out of the PMOS cascode bias, scaled with MBN} 1810 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MPT l=1u w=56u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {diode of the top sources, 2:1 to M6 for a fast vpt} 2230 138 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 540 0 0 {name=MPF l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fixed share of the top-source current} 2230 578 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 540 0 0 {name=MPC l=2u w=21u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {CMFB share, sets the common-mode loop gain} 2590 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 540 0 0 {name=MPF l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed share of the top-source current, scaled with MBN} 2230 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 540 0 0 {name=MPC l=2u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share, sets the common-mode loop gain, scaled with MBN} 2590 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4180 100 0 0 {name=MT l=1u w=84u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail, 8.4 times IB} 4210 138 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3980 240 0 0 {name=M1P l=0.5u w=152u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -63,15 +63,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3600 240 0 0 {name=M5P l=0.3u w=32u ng=4 m=1 mode
 T {wide for headroom at ss 125 C} 3630 278 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 380 0 0 {name=M4P l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {L 0.5 for cascode gain at 0.4 V} 3630 418 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 540 0 0 {name=M3P l=2u w=55u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 2 at high overdrive, low gm and 1/f noise} 3630 578 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 540 0 0 {name=M3P l=2u w=27.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half width, gm of the sink 0.66 of the input pair's} 3630 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 100 0 1 {name=M6N l=1u w=28u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M6P} 4790 138 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 240 0 1 {name=M5N l=0.3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M5P} 4790 278 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 380 0 1 {name=M4N l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M4P} 4790 418 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 540 0 1 {name=M3N l=2u w=55u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 540 0 1 {name=M3N l=2u w=27.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M3P} 4790 578 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 240 0 1 {name=M10P l=0.2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {L 0.2 keeps o1 light, gm sets the output pole} 2890 278 0 0 0.2 0.2 {}
