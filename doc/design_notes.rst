@@ -1798,22 +1798,26 @@ seeds of the 3.985 MHz case spread by 1.7 dB at ss_hot, so the shortfall
 there is of the order of that spread.
 
 After the quiet resistors of the ota_noise deck and the NMOS mirrors of
-section 3.7, the model bench was run again at tt and ss_hot (no mismatch).
-The following table gives those runs beside a run at tt just before the
-change. ss_cold and ff_cold were not run again.
+section 3.7, the model bench was run again at the four corners (no
+mismatch). The following table gives those runs beside a run at tt just
+before the change.
 
-============================== ============ ========== ========== ==============
-Figure                         tt, before   tt         ss_hot     Limit
-============================== ============ ========== ========== ==============
-``sndr_db``                    66.87        66.92      66.41      at least 66
-``sndr_loss_db``               1.45         1.18       1.79       at most 1.5
-``converge_clocks``            1,034,016    1,033,920  1,034,000  at most 2^20
-``weight_error_lsb``           0.0069       0.0045     0.0028
-``thermal_noise_dbfs``         -75.6        -75.1      -74.2
-============================== ============ ========== ========== ==============
+============================== ============ ========== ========== ========== ========== ==============
+Figure                         tt, before   tt         ss_hot     ss_cold    ff_cold    Limit
+============================== ============ ========== ========== ========== ========== ==============
+``sndr_db``                    66.87        66.92      66.41      67.57      67.81      at least 66
+``sndr_loss_db``               1.45         1.18       1.79       1.11       0.58       at most 1.5
+``converge_clocks``            1,034,016    1,033,920  1,034,000  1,983,952  1,033,920  at most 2^20
+``weight_error_lsb``           0.0069       0.0045     0.0028     0.0038     0.0032
+``thermal_noise_dbfs``         -75.6        -75.1      -74.2      -76.6      -75.9
+============================== ============ ========== ========== ========== ========== ==============
 
-``model_sndr`` is now met at ss_hot, and ``model_sndr_loss`` is still missed
-there by 0.3 dB.
+``model_sndr`` is now met at every corner, and ``model_sndr_loss`` at all but
+ss_hot, where it is missed by 0.3 dB. ``model_convergence`` is now missed at
+ss_cold. In the carrier case with seed 1 the calibration record's condition
+number came out at 10 or more, so the engine recorded again with the next
+dither step (1.80 levels) and took 1,983,952 clocks. This was not looked
+into further.
 
 8.5 Dither swing
 ----------------
