@@ -12,7 +12,7 @@ rm -rf "$work"
 mkdir -p "$work/rtl"
 cp rtl/*.sv "$work/rtl/"
 cp flow/config.mk flow/calibration_engine.sdc flow/post_cts.tcl flow/make_tracks.tcl \
-   flow/fastroute.tcl flow/report.tcl "$work/"
+   flow/fastroute.tcl flow/global_route_pre.tcl flow/report.tcl "$work/"
 work=$(cd "$work" && pwd)
 
 # Every tool line goes to the log, so only the figures reach stdout.
