@@ -1257,7 +1257,10 @@ Scaled entry of A    16      Largest diagonal entry below 2^15
 The section widths hold the sum of the absolute impulse response times the
 largest input, so no bit stream can overflow them. The samples of the loop
 streams peaked at 3,370 to 5,393 in the records checked, so the saturation is
-not reached in use, and it keeps a product below 2^30 for any input. The
+not reached in use, and it keeps a product below 2^30 for any input. A 14-bit
+sample (saturated at 8,191) was tried and is not used, for the reason given
+in section 7.5. The sections are not narrowed to what the streams need,
+because no bound on their states for the loop's streams has been measured. The
 samples are whole numbers with an rms of 85 to 180, and their rounding moved the exact solution of a
 record with no input and 4 levels of dither by up to 0.00011 LSB, against a
 filter with 14 fraction bits whose samples keep 8 of them. That is a tenth of
@@ -1430,37 +1433,70 @@ but the rings still hold 636 registers, because a bandpass at 250 kHz needs
 wide states where the old filter needed none. The entries of R lost 4 bits
 each and the gradient registers 4 bits each.
 
-The stock flow's synthesis maps the engine to 17,496 cells (226,675 um2,
-1,885 registers), against 17,968 cells (234,937 um2, 2,017 registers)
-before, so the change of method costs no area but saves little. ``signoff
-sim signoff/dorcal.toml flow --out build/s_flow`` on this engine was stopped
-by its 20-minute limit in detailed routing again, with the machine loaded by
-two other runs. Its steps took the times below (two threads), read from the
-flow's logs.
+The stock flow's synthesis mapped the bandpass engine to 17,496 cells
+(226,675 um2, 1,885 registers), against 17,968 cells (234,937 um2, 2,017
+registers) before it. Its flow was stopped by the 20-minute limit 40 % into
+the first detailed-routing iteration, with 808 violations, after 5.8 minutes
+of global routing and 4.3 minutes of pin access in the detailed router.
 
-======================================== ==========
-Step                                     Time
-======================================== ==========
-Synthesis                                0.6 min
-Floorplan and power grid                 0.3 min
-Placement, global and detailed           3.0 min
-Clock tree and repair                    1.1 min
-Global route, with pin access            5.8 min
-Detailed route, pin access again         4.3 min
-Detailed route, first iteration          40 % in 3.9 min
-======================================== ==========
+The flow was then set up as follows, and the run below also tried samples
+of 14 bits and entries of R of 38 bits, which take 4 bits off each gradient
+register and the Booth multiplier as well.
 
-Pin access ran on 18,091 instances and found 81 unique instance patterns.
-The first routing iteration had 808 violations at 40 %, and would take
-about 10 minutes in all, so the flow would need about 25 minutes. As found
-before, pin access costs about 30 ms of processor time per instance, and the
-flow can only finish within 10 to 12 minutes with an engine of a third of
-today's cells. The condition test and the search together are still 5,646
-cells. Made bit-serial, with one adder and the Booth multiplier shared
-with the accumulator, and with the filter rings narrowed to what the loop's
-streams need (their samples peaked at 5,393 against a bound of about 184,000),
-the engine would come near that. The logic_route, logic_setup_slack and
+* The core utilization is 35 % and the placement density 0.55, against 45 %
+  and 0.65, to leave the detailed router more room.
+* Global placement is not timing driven, because nothing is near critical at
+  62.5 ns.
+* The repair after global routing is skipped (SKIP_INCREMENTAL_REPAIR), since
+  setup and hold are repaired once the clock tree is built, with the 0.1 ns
+  hold margin.
+* The global router's own pin-access pass is replaced by a no-op in
+  flow/global_route_pre.tcl. The detailed router runs pin access on every
+  instance again and does not reuse the first pass.
+
+With the narrower words the stock flow's synthesis maps the engine to 16,641
+cells (217,485 um2, 1,824 registers). ``signoff sim signoff/dorcal.toml flow
+--out build/s_flow`` on that engine, with the settings above, was again stopped by its 20-minute
+limit in detailed routing, with the machine loaded by two other runs. Its
+steps took the times below (two threads), read from the flow's logs.
+
+======================================== ========== ==========
+Step                                     Before     Now
+======================================== ========== ==========
+Synthesis                                0.6 min    0.5 min
+Floorplan and power grid                 0.3 min    0.2 min
+Placement, global and detailed           3.0 min    1.6 min
+Clock tree and repair                    1.1 min    0.7 min
+Global route                             5.8 min    0.9 min
+Detailed route, pin access               4.3 min    3.0 min
+Detailed route, first iteration          40 % in    10.1 min
+                                         3.9 min
+Detailed route, second iteration                    20 % in
+                                                    1.6 min
+======================================== ========== ==========
+
+Pin access ran on 18,427 instances. The first iteration ended with 5,582
+violations (4,123 at its last progress line), almost all on Metal2 (2,435
+shorts, 1,415 spacing and 1,009 recheck markers) and Metal3, and Metal2
+carried 287,092 um of the 592,171 um of wire. The steps up to the first
+routing iteration now take 6.9 minutes instead of 15.1, but the first iteration alone
+takes 10 minutes and leaves too many violations for the next ones to clear
+within the limit. So the wider spacing has not relieved Metal2, and the
+engine must still shrink, by a bit-serial condition test and search that share
+one adder and the Booth multiplier with the accumulator, and by section rings
+no wider than the loop's streams need (their samples peaked at 5,393 against
+a bound of about 184,000). The logic_route, logic_setup_slack and
 logic_hold_slack rows are not met.
+
+The narrower words kept every logic bench case word for word with the Python
+engine and left every weight as it was, with failures 0 and unknown_outputs 0
+(``signoff sim signoff/dorcal.toml calibration --out build/s_cal`` on that
+engine). The search testbench, whose loop is a simpler model than the loop
+model, gave weight errors of -0.00041, -0.00061 and 0.00334 LSB against
+0.00008, -0.00061 and 0.00041 LSB with 16-bit samples. The saturation is the
+only arithmetic that changes, so that testbench's samples reach 8,191, and a
+margin of 1.5 over the loop model's peak is too thin. The samples and R were
+therefore kept at 16 and 42 bits, and the flow settings stay.
 
 8 Loop model and calibration
 ============================

@@ -203,9 +203,9 @@ not yet built stands in ``signoff/pending`` until that part exists.
        times out in CI). The engine's SDC captures the codes 25 ns after the
        falling edge and times DSIGN to the next one, with 5 % derates
        (``logic_setup_slack``, ``logic_hold_slack``). The flow does not finish
-       within its 20 minutes yet: with the bandpass engine (17,496 cells) it
-       was 40 % into the first detailed-routing iteration when stopped
-       (design notes, section 7.5).
+       within its 20 minutes yet: with 16,641 cells and the settings of the
+       design notes, section 7.5, it reached the second detailed-routing
+       iteration, after 5,582 violations in the first, when stopped.
 
 2 Review of the first cut
 =========================

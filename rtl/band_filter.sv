@@ -16,7 +16,7 @@
 module band_filter #(
     parameter int CIC_WIDTH    = 13,
     parameter int FRACTION     = 8,
-    parameter int SAMPLE_WIDTH = 14
+    parameter int SAMPLE_WIDTH = 16
 ) (
     input  logic                                 clk,
     input  logic                                 rst_n,
@@ -115,8 +115,8 @@ module band_filter #(
     assign q      = q_wide[SECOND_WIDTH-1:0];
     assign y      = OUTPUT_WIDTH'(WIDE'(q) - b1);
 
-    // The sample saturates at +-(2^13 - 1), so a product stays below 2^26. The
-    // loop streams peak at 5,393, well inside it, so in use it never clips.
+    // The sample saturates at +-(2^15 - 1), which only a bit stream far from
+    // any loop's can reach, so a product stays below 2^30.
     assign shifted = SHIFTED_WIDTH'(y >>> FRACTION);
 
     always @(*) begin

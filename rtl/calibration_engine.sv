@@ -26,9 +26,8 @@ module calibration_engine #(
     output logic        CONDITIONED
 );
 
-    // word lengths, reasons in band_filter and moment_accumulator
-    localparam int SAMPLE_WIDTH = 14;
-    localparam int MOMENT_WIDTH = 38;
+    localparam int SAMPLE_WIDTH = 16;
+    localparam int MOMENT_WIDTH = 42;
     localparam int WEIGHT_WIDTH = 15;
 
     logic [1:0]                             reset_sync;

@@ -13,7 +13,7 @@
 // a clock, through one shifter. The minors then fit 32 bits, c1 34 bits and
 // the determinant 50 bits. The test fails on an empty or singular block.
 module condition_check #(
-    parameter int MOMENT_WIDTH = 38
+    parameter int MOMENT_WIDTH = 42
 ) (
     input  logic                                clk,
     input  logic                                rst_n,

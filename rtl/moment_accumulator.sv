@@ -5,13 +5,13 @@
 // R is symmetric and the search never needs R33, so nine entries are kept in
 // the order 00 01 02 03 11 12 13 22 23. One Booth multiplier forms the nine
 // products of a sample set in 9 x 11 clocks, inside the 128 clocks for which
-// the filters hold their samples. A sample saturates at 2^13 - 1, so a product
-// is below 2^26 and a record of 2048 sets below 2^37, which 38 bits hold.
+// the filters hold their samples. A sample saturates at 2^15 - 1, so a product
+// is below 2^30 and a record of 2048 sets below 2^41, which 42 bits hold.
 // The entries rotate through one adder, entry 0 first, and are back in
 // place once the ninth product is added.
 module moment_accumulator #(
-    parameter int SAMPLE_WIDTH = 14,
-    parameter int MOMENT_WIDTH = 38
+    parameter int SAMPLE_WIDTH = 16,
+    parameter int MOMENT_WIDTH = 42
 ) (
     input  logic                                 clk,
     input  logic                                 rst_n,

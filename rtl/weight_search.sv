@@ -10,10 +10,10 @@
 // (1/8 LSB) down to 2^0 (1/2048 LSB), and every step repeats its sweeps until
 // none of them moves a weight.
 //
-// With R below 2^37 and weights below 2^15, G is below 2^55, and G + s R_kk
-// is below 2^56, so 57 bits hold both.
+// With R below 2^41 and weights below 2^15, G is below 2^59, and G + s R_kk
+// is below 2^60, so 61 bits hold both.
 module weight_search #(
-    parameter int MOMENT_WIDTH = 38,
+    parameter int MOMENT_WIDTH = 42,
     parameter int WEIGHT_WIDTH = 15,
     parameter int FRACTION     = 11,
     parameter int SWEEP_LIMIT  = 63
