@@ -286,7 +286,10 @@ W8) in the same form as section 1.
        benches/typical.toml, the sign-off configuration with four times its
        time-outs (3 hours for the bench).
      - A run of ``make typical`` at tt took 102 minutes and printed the codes
-       and every figure (design notes, section 6.5).
+       and every figure (design notes, section 6.5), and one at commit
+       089a59a took 91 minutes. The bench now also runs the model beside
+       the transistors and prints model_gap_db, which no whole run has
+       printed yet.
    * - W7
      - No leaf schematic has a wire, so the topology of the analog cells
        cannot be seen in xschem.

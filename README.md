@@ -63,62 +63,37 @@ The top cell `dorcal` (spice/dorcal.sp) has the following ports.
 
 ## Results
 
-The table below gives the figures of the last CI run of `make test` on a
-fresh clone (`signoff run signoff/dorcal.toml`, verdict SIGNOFF OPEN, 65
-minutes on the 8-core build machine), worst case over the four corners (tt,
-ss_hot, ss_cold, ff_cold) unless the row says otherwise. The transistor
-figures are from the schematic, simulated in ngspice with the kit's models,
-and the model rows from the Python loop model fed by block runs on the
-schematic. None is from an extracted layout, because the DAC core was
-drawn after that run; its own figures follow the table.
+The datasheet (doc/datasheet.rst) gives every row with its limit, its worst
+figure, whether it comes from the model, the schematic or the extracted
+layout, and the run that made it. The main figures are summarised below.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| OTA DC gain in its SC loop, each stage and phase | at least 60 dB | 69.0 dB | ss_hot |
-| OTA phase margin, differential | at least 55 deg | 65.8 deg | ff_cold |
-| OTA phase margin, common mode | at least 55 deg | 60.2 deg | ff_cold |
-| Integrator 1 settling to 0.1 %, from PH1D | at most 28 ns | 20.1 ns | ss_hot |
-| Quantizer offset sigma, lowest comparator, 1.08 V | at most 15 mV | 8.14 mV | 40 samples at tt |
-| DAC worst bit-weight error, 3 sigma (schematic) | at most 1 % | 0.51 % | 40 samples at tt |
-| Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot |
-| Model: SNDR at -3 dBFS after calibration | at least 66 dB | 65.3 dB (missed) | ss_hot |
-| Model: SNDR loss against an ideal DAC | at most 1.5 dB | 4.3 dB (missed) | ss_hot |
-| Model: clocks to record and search | at most 1,048,576 | 1,034,064 | tt |
-| Engine: unknown outputs after reset | 0 | 0 | Icarus |
-| Engine: logic bench failures | 0 | 0 | Icarus |
-| Integrator 1 settling, project row | at most 24 ns | 20.1 ns | ss_hot |
-| Integrator 2 settling, project row | at most 26 ns | 23.6 ns | ss_hot |
-| Quantizer offset sigma, mid and highest comparators | at most 15 mV | 7.05, 8.19 mV | 40 samples at tt |
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| Recovered -6 dBFS tone at 4 MHz, typical | within 0.5 dB | -0.019 dB | tt | make typical, commit 089a59a |
+| Power from all supplies | at most 6 mW | 2.78 mW | tt | make typical, commit 089a59a |
+| OTA DC gain in its SC loop, each stage and phase | at least 60 dB | 69.0 dB | ss_hot | ota_loop, four corners |
+| OTA phase margin, differential and common mode | at least 55 deg | 65.8, 60.2 deg | ff_cold | ota_loop, four corners |
+| Integrator 1 and 2 settling to 0.1 % | at most 24 and 26 ns | 20.8, 23.8 ns | ss_hot | settling, four corners |
+| Quantizer offset sigma, 1.08 V | at most 15 mV | 8.14 mV | 40 samples at tt | CI at commit d4818e8 |
+| DAC worst bit-weight error, 3 sigma, extracted | at most 1 % | 0.553 % | 40 samples at tt | signoff/dac.toml |
+| Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot | CI at commit d4818e8 |
+| Model: SNDR at -3 dBFS after calibration | at least 66 dB | 65.94 dB (missed) | ss_hot | model, four corners |
+| Model: SNDR loss against an ideal DAC | at most 1.5 dB | 1.81 dB (missed) | tt | model, four corners |
+| Model: clocks to record and search | at most 1,048,576 | 1,034,016 | ss_cold | model, four corners |
+| Engine: logic bench failures, unknown outputs | 0 | 0, 0 | Icarus | calibration |
 
-The drawn DAC core is judged on its own by `signoff run signoff/dac.toml`
-(SIGNOFF PASS, 9.4 minutes on two cores), with the results below. The same
-row in signoff/dorcal.toml now runs on the extracted core too.
-
-| Check | Limit | Result |
-|---|---|---|
-| DRC, kit KLayout deck | no violation | no violation |
-| LVS | match | 96 devices and 41 ports match |
-| DAC worst bit-weight error, 3 sigma (extracted) | at most 1 % | 0.553 %, 40 samples at tt |
-| Planted fault dac_bus_index | caught | caught by LVS |
-
-The extracted core raises the DAC's full-scale charge by 2.6 % against the
-input branch. A model run at tt on it needed a second calibration record in
-one case (2,000,496 clocks against 1,048,576), so the model's convergence row
-is missed there (design notes, section 9.3).
-
-The whole-modulator rows (tone, overload, power, and the project rows
-code_delay and dac_margin) are not met in CI. The loop is 1,085 transistors,
+The whole-modulator rows are not met in CI. The loop is 1,085 transistors,
 after three recorded rounds of cuts (design notes, sections 6.2, 6.3 and 6.5),
 and one clock still takes about 17 s of one core with the build machine
 loaded as in CI, so a 434-clock run needs about 2 hours against the bench's
-45-minute limit. Runs with the 34-clock reset and 60 counted clocks went
-through at ss_hot and ss_cold, and 20 at ff_cold, with the codes following
-the tone (design notes, sections 6.4 and 6.5). One whole run at tt with
-`make typical`, outside CI and before the OTA 2 change of design note 3.6,
-took 102 minutes and met tone_typ (-0.019 dB), overload_typ (no clock at an
-end code) and power (2.94 mW), with code_delay 2.24 ns and dac_margin 2.79 ns
-(design notes, section 6.5). Those rows stand
-in `signoff/pending` with that reason, as do the parts not built yet.
+45-minute limit. Outside CI, `make typical` at commit 089a59a (schematic DAC,
+before the OTA 1 change of design note 3.7) took 91 minutes of simulation and
+met tone_typ (-0.019 dB), overload_typ (no clock at an end code) and power
+(2.78 mW), with code_delay 2.09 ns and dac_margin 2.97 ns. `make crossings`
+ran the loop once more at ff, 125 C and 1.08 V, and met the same rows there
+(design notes, section 10). The flow of the calibration engine does not
+finish within its 20 minutes (design notes, section 7.5). Every row not met
+stands in `signoff/pending` with its reason.
 
 The picture below is OTA 1 as xschem draws it, with the bias branches on the
 left, the folded-cascode first stage between the two Miller output stages, and
@@ -133,19 +108,26 @@ KLayout, signoff and the IHP SG13G2 kit under `$PDK_ROOT`), with Python 3 and
 pip:
 
     python3 -m pip install -r requirements.txt
-    make typical        # whole modulator at typical: prints the codes and its figures
     make test           # measurement tests, then the whole sign-off
+    make typical        # whole modulator at tt, beside the model: codes and every figure
+    make plots          # the datasheet's curves, from a model run and the last make typical
+    make crossings      # block benches at three more corners, and the modulator at ff, 125 C, 1.08 V
 
 `make test` is what CI runs. It netlists every xschem cell, draws the DAC
 core (`make layout`, about 2 s), runs the pytest cases of the measurement
 code, prints `signoff/pending` and runs `signoff run signoff/dac.toml` and
-`signoff run signoff/dorcal.toml`. Before the DAC core was drawn, the whole of
-`.ci/run` on a fresh clone took 65 minutes on the 8-core build machine, of which the seven whole-modulator
-runs took 45 side by side, each stopped at the bench's limit. `make typical` runs the modulator
-bench at tt through benches/typical.toml, the same configuration with four
-times its time-outs, because one run takes about 2 hours. It prints the codes
-and every figure of the bench, and then ends with an error, because the
-model_agreement row has no figure yet.
+`signoff run signoff/dorcal.toml`. The last fresh-clone `.ci/run` recorded
+here, at commit d4818e8 before the DAC layout, took 65 minutes on the 8-core
+build machine, of which the seven whole-modulator runs took 45 side by side,
+each stopped at the bench's limit.
+
+`make typical` runs the modulator bench at tt through benches/typical.toml,
+the same configuration with four times its time-outs, because one run takes
+about 2 hours. It prints the codes and every figure of the bench, including
+the model's tone beside the transistors' (model_agreement). `make crossings`
+runs benches/crossings.toml, whose corners and results are in design notes
+section 10. `make plots` writes the PNGs of doc/plots from a model run at tt
+and the codes of the last `make typical`. The datasheet is doc/datasheet.rst.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -166,4 +148,4 @@ The following folders hold the design.
 | flow | the engine's OpenROAD-flow-scripts settings and figures script |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | tests | pytest cases of the measurement code, with their inputs in tests/cases |
-| doc | design notes, the review of the plan, and pictures in doc/plots |
+| doc | datasheet, design notes, the review of the plan, and the curves and pictures in doc/plots |
