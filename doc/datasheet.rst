@@ -331,7 +331,10 @@ in signoff/pending with its reason.
      - F
 
 The runs behind the figures are listed below. Runs B, E, F and G are of the
-circuit and RTL of this version. Run A is of an earlier commit, whose
+circuit and RTL of this version. The fresh-clone CI sign-off at commit
+5d8f0c5 (``.ci/run``, 85 minutes, SIGNOFF PASS for signoff/dac.toml and
+SIGNOFF OPEN for signoff/dorcal.toml) gave the same worst figure for every
+row of runs B, D, E, F and G, and caught the four planted faults. Run A is of an earlier commit, whose
 circuit differs from this one in OTA 1's mirrors (design notes, section 3.7),
 in integrator 3's dither capacitors, which are off in that run, and in the
 DAC, then simulated as a schematic.

@@ -66,6 +66,8 @@ The top cell `dorcal` (spice/dorcal.sp) has the following ports.
 The datasheet (doc/datasheet.rst) gives every row with its limit, its worst
 figure, whether it comes from the model, the schematic or the extracted
 layout, and the run that made it. The main figures are summarised below.
+The fresh-clone CI run at commit 5d8f0c5 gave the same figure for every row
+of the table that CI judges.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -116,10 +118,11 @@ pip:
 `make test` is what CI runs. It netlists every xschem cell, draws the DAC
 core (`make layout`, about 2 s), runs the pytest cases of the measurement
 code, prints `signoff/pending` and runs `signoff run signoff/dac.toml` and
-`signoff run signoff/dorcal.toml`. The last fresh-clone `.ci/run` recorded
-here, at commit d4818e8 before the DAC layout, took 65 minutes on the 8-core
-build machine, of which the seven whole-modulator runs took 45 side by side,
-each stopped at the bench's limit.
+`signoff run signoff/dorcal.toml`. The fresh-clone `.ci/run` at commit
+5d8f0c5 took 85 minutes on the 8-core build machine: 4 minutes for the DAC
+core (SIGNOFF PASS) and 81 for the rest (SIGNOFF OPEN), of which the seven
+whole-modulator runs took 45 side by side, each stopped at the bench's limit,
+and its three planted faults 16.
 
 `make typical` runs the modulator bench at tt through benches/typical.toml,
 the same configuration with four times its time-outs, because one run takes
