@@ -50,7 +50,7 @@ typical: netlists layout
 
 # The datasheet's curves: a model run at tt, and the codes of the last
 # make typical, which takes about 2 hours and is not run again here.
-plots: netlists
+plots: netlists layout
 	signoff sim signoff/dorcal.toml model --corner tt --samples 0 --out build/plots/model
 	python3 -m dorcal.plots build/plots/model/spec/model/tt build/typical/spec/modulator/tt doc/plots
 
@@ -60,7 +60,7 @@ plots: netlists
 CROSSINGS      := ff_hot_low ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES  := ota_loop settling quantizer dac bias
 
-crossings: netlists
+crossings: netlists layout
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BLOCK_BENCHES); do \
