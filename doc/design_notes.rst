@@ -2008,6 +2008,18 @@ the engine recorded again, so the fault was first aimed at
 row no longer catches it, and ``model_notch`` was added as the fault's row.
 ``model_sndr`` is not used, because the clean copy misses it at ss_hot.
 
+8.8 Model beside the transistors
+--------------------------------
+
+The modulator bench now runs the model's block decks and 400 clocks of the
+loop at its own corner and prints model_gap_db. Its first trial, on the
+block runs of the model bench at tt, gave a model tone 27 dB too high. The
+loop returns its codes as unsigned bytes, and the level 2 code - 15 wrapped
+around for codes below 8. The conversion to levels now casts the codes to
+signed integers itself, with a pytest case of unsigned codes. The same trial
+then gave -0.22 dB, the 2.6 % DAC charge of section 9.3. No whole 400-clock
+transistor run has yet printed model_gap_db.
+
 9 DAC layout
 ============
 
