@@ -82,7 +82,8 @@ following table.
      - dither sign and the 1, 2 and 4 level enables, low outside calibration
    * - D0..D3
      - output
-     - code, LSB first, valid from the falling CLK edge to the next one
+     - code, LSB first, valid from the falling CLK edge to the next one;
+       read as 2 x code - 15 DAC levels, and 0 dBFS is 15 levels peak
 
 The calibration engine is the module ``calibration_engine`` (rtl/). It takes
 CLK, an active-low reset and D0 to D3 on the rising CLK edge, and returns
@@ -227,7 +228,8 @@ in signoff/pending with its reason.
      - ff_cold
      - schematic
      - B
-   * - Integrator 1 settling to 0.1 %
+   * - Integrator 1 settling to 0.1 %, largest packet of conversion,
+       9.6 levels from zero
      - at most 28 ns
      - 20.8 ns
      - ss_hot
@@ -293,13 +295,14 @@ in signoff/pending with its reason.
      -
      - flow
      - H
-   * - Integrator 1 settling, project row
+   * - Integrator 1 settling, project row, largest packet of conversion,
+       9.6 levels from zero
      - at most 24 ns
      - 20.8 ns
      - ss_hot
      - schematic
      - B
-   * - Integrator 2 settling, project row
+   * - Integrator 2 settling, project row, packet of 4 levels
      - at most 26 ns
      - 23.8 ns
      - ss_hot
@@ -372,17 +375,59 @@ DAC, then simulated as a schematic.
 =============
 
 Calibration runs once after reset with the loop closed and the input live.
-The engine first raises the dither in steps of 1, 2 and 4 levels until the
-lower 3 x 3 block of the band second-moment matrix has a condition number
-below 10, then records the 4 x 4 matrix over the rest of its record, and then
-searches the three lower weights by coordinates, halving the step from 1/8 to
-1/2048 LSB. The MSB weight is held at 8. The weights are frozen when the
-search ends and the dither is turned off.
+The shipped engine (``calibration_engine``) first lets the loop and its band
+filters settle for 4,096 clocks and then records the 4 x 4 band second-moment
+matrix over 262,144 clocks, with the dither at 1 level. It tests the lower 3 x 3
+block of that record's own matrix. A record that fails the test is discarded
+and taken again, with its own settling, at twice the dither, so at most three
+records are taken (1, 2 and 4 levels). The last record is searched whether
+it passed or not, and CONDITIONED stays low when it did not. The search moves
+the three lower weights by coordinates, halving the step from 1/8 to
+1/2048 LSB, with the MSB weight held at 8. The weights are frozen when the
+search ends, DONE is raised and the dither is turned off.
 
-The figures below come from the model bench at tt on the extracted DAC core
-(``signoff sim signoff/dorcal.toml model --corner tt``, 24 cases: eight
-inputs with three seeds each), with the DAC's own weights and a 1 % MSB error
-added.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Settling before each record
+     - 4,096 clocks (32 sets of 128 clocks), the filters restarted in it
+   * - Record of the band second-moment matrix
+     - 262,144 clocks (2,048 sets of 128 clocks), one a dither step tried
+   * - Test of each record
+     - tr(A) tr(A^-1) < 20 on the lower 3 x 3 block A, which proves a
+       condition number below 10
+   * - Records
+     - at most three, at 1, 2 and 4 levels; the last one is searched
+   * - Search
+     - coordinates, steps 1/8 to 1/2048 LSB, on the last record
+   * - Band filter of each bit
+     - second-order CIC decimating by 64, then a second-order Butterworth
+       bandpass, 10 to 40 kHz; every second output enters the matrix
+   * - Dither
+     - 0 or the step with either sign, enable s[n] XOR s[n-1], DSIGN s[n]
+   * - Dither steps (DAMP0, DAMP1, DAMP2)
+     - 1, 2 and 4 levels
+   * - Weight words
+     - 15 bits, 2048 counts to one LSB, MSB held at 8
+   * - Time from reset to frozen weights
+     - 266,827 clocks (16.7 ms at 16 MHz; 1 level, a -6 dBFS tone) to
+       800,085 clocks (50.0 ms; 4 levels, no input), in the logic bench of
+       run G (design notes, section 7.4)
+
+The figures below are the model engine's (dorcal/calibration.py), from the
+model bench at tt on the extracted DAC core (``signoff sim
+signoff/dorcal.toml model --corner tt``, 24 cases: eight inputs with three
+seeds each), with the DAC's own weights and a 1 % MSB error added. The model
+engine uses the shipped one's filters and search in floating point, but it
+takes a pre-record of 16,384 clocks at each dither step in turn, keeps the
+first step whose lower block has a condition number below 10, and then
+records 983,040 clocks, again with the next step if that record fails the
+same limit. Those pre-records and that record are not the shipped
+engine's, so the calibrated SNDR on the shipped engine's record is not
+shown.
 
 .. list-table::
    :header-rows: 1
@@ -398,18 +443,10 @@ added.
      - 983,040 clocks
    * - Search
      - 16 clocks a trial, steps 1/8 to 1/2048 LSB
-   * - Band filter of each bit
-     - second-order Butterworth bandpass, 10 to 40 kHz, decimated by 64
-   * - Dither
-     - 0 or the step with either sign, enable s[n] XOR s[n-1], DSIGN s[n]
-   * - Dither steps (DAMP0, DAMP1, DAMP2)
-     - 1, 2 and 4 levels, the first with a condition number below 10
    * - Dither chosen
      - 1 level with a tone at -3 dBFS (2 levels in one carrier case), 4 levels with no input or at -20 dBFS
    * - Condition number of the lower 3 x 3 block
      - 1.5 to 7.4
-   * - Weight words
-     - 15 bits, 2048 counts to one LSB, MSB held at 8
    * - Largest error of a calibrated weight
      - 0.0035 LSB
 
@@ -482,14 +519,18 @@ The following items are not verified, or are verified only in part.
 - The model misses model_sndr at ss_hot (65.94 dB) and model_sndr_loss at tt
   and ss_hot (1.81 and 1.52 dB), where OTA 1's noise limits the calibrated
   weights (design notes, sections 3.7, 8.3 and 8.4).
-  The stretch row (69 dB) is missed at every corner.
+  The stretch row (69 dB) is missed at every corner. These figures come from
+  the model engine's 983,040-clock record, not from the shipped engine's
+  record of 262,144 clocks, whose calibrated SNDR is not shown (section 5).
 - Noise is an estimate. ngspice devices are silent in a transient, so kT/C
   noise is computed from the capacitors and OTA noise comes from .noise runs
   folded into one clock.
 - During calibration the dither drives x1, x2 and y beyond the plan's output
   range of the OTAs (x1 up to 15.3, x2 up to 8.4 and y up to 18.0 levels at
   tt, against 9.4, 3.75 and 16), and the model leaves the states unclipped.
-  The OTAs' output range itself was not simulated.
+  Near the largest x1 that the dither drives, OTA 1's output sink leaves
+  saturation, and integrator 1 fails the specification's 28 ns settling at
+  ss_hot (design notes, section 2.3).
 - The comparators' offsets in the model are a fixed-seed draw from the plan's
   8 mV sigma, not the quantizer deck's figures. The kickback of the 15
   comparators on the flash inputs was not judged in a whole-loop run.

@@ -273,6 +273,28 @@ as it would in running operation. The final value is read as PH1E (PH2E for
 integrator 2) starts to fall, because the sampling switches of the next stage
 then open and kick the output by about 0.5 mV.
 
+2.3 Integrator 1 at the calibration swing
+-----------------------------------------
+
+The settling bench has one packet for integrator 1, the largest of
+conversion, which starts near zero and ends 9.6 levels from it. Integrator 1
+was also run at ss_hot in the top cell's own wiring: the bias cell, the clock
+generator, the DAC with its drivers, integrators 2 and 3 and the flash input
+as loads, references and common modes through 10 ohm, x2 held at VCM and no
+input. The codes were driven through kit buffers after the falling CLK edge,
+and phase 1 was stretched to 125 ns so that the value just before PH1 falls
+is the final one. That deck is not one of the project's benches. Steps
+between zero and 1 or 7 levels, either way, and from zero to 11 levels
+settled within the specification's 28 ns; steps from zero to 13 levels on
+either side and to 15 levels did not. Cause: when one side of x1 falls low,
+OTA 1's output sink leaves saturation and the last millivolts creep in
+slowly, the creep that 2.2 met on the first clock after reset. The plan's
+range of x1 in conversion, 9.4 levels, lies within the bench's packet, but
+the calibration dither drives x1 to 14.1 to 14.5 levels with no input or at
+-20 dBFS (8.5). No fix is made in this version: the swing stays open as
+dither_swing in signoff/pending, and its fix has to bring integrator 1 back
+within 28 ns at that swing.
+
 3 OTAs
 ======
 

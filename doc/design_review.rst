@@ -213,7 +213,7 @@ not yet built stands in ``signoff/pending`` until that part exists.
 
 The first cut of the whole modulator was read and run at its review, with
 every node saved in one run at tt. The table below gives the findings (W1 to
-W8) in the same form as section 1.
+W8, and W9 from a later run of integrator 1) in the same form as section 1.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +318,9 @@ W8) in the same form as section 1.
        (design notes, section 4.5).
      - The quantizer bench prints the lowest DX and DY voltage around the
        latch edge (``dip_mv``), and the offset rows.
+   * - W9
+     - Integrator 1 misses 28 ns settling at ss_hot on steps ending 13 levels
+       or more from zero, which calibration's dither reaches.
+     - Serious
+     - None yet; open with C1 (design notes, section 2.3).
+     - ``signoff/pending`` (``dither_swing``).

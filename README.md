@@ -59,7 +59,7 @@ The top cell `dorcal` (spice/dorcal.sp) has the following ports.
 | CLK | input | 16 MHz clock; phase 1 while low, phase 2 while high |
 | RSTN | input | reset, low active; released on the rising CLK edge |
 | DSIGN, DAMP0..DAMP2 | input | dither sign and 1, 2 and 4 level enables, low while not calibrating |
-| D0..D3 | output | code, LSB first; changes after the falling CLK edge, read on the rising one |
+| D0..D3 | output | code, LSB first; changes after the falling CLK edge, read on the rising one; read as 2 x code - 15 DAC levels, and 0 dBFS is 15 levels peak |
 
 ## Results
 
@@ -75,7 +75,7 @@ of the table that CI judges.
 | Power from all supplies | at most 6 mW | 2.78 mW | tt | make typical, commit 089a59a |
 | OTA DC gain in its SC loop, each stage and phase | at least 60 dB | 69.0 dB | ss_hot | ota_loop, four corners |
 | OTA phase margin, differential and common mode | at least 55 deg | 65.8, 60.2 deg | ff_cold | ota_loop, four corners |
-| Integrator 1 and 2 settling to 0.1 % | at most 24 and 26 ns | 20.8, 23.8 ns | ss_hot | settling, four corners |
+| Integrator 1 and 2 settling to 0.1 %, largest packets of conversion (9.6 levels from zero, 4 levels) | at most 24 and 26 ns | 20.8, 23.8 ns | ss_hot | settling, four corners |
 | Quantizer offset sigma, 1.08 V | at most 15 mV | 8.14 mV | 40 samples at tt | CI at commit d4818e8 |
 | DAC worst bit-weight error, 3 sigma, extracted | at most 1 % | 0.553 % | 40 samples at tt | signoff/dac.toml |
 | Bias start-up after the supply ramp | at most 5 us | 0.61 us | ss_hot | CI at commit d4818e8 |
