@@ -399,10 +399,6 @@ search ends, DONE is raised and the dither is turned off.
    * - Test of each record
      - tr(A) tr(A^-1) < 20 on the lower 3 x 3 block A, which proves a
        condition number below 10
-   * - Records
-     - at most three, at 1, 2 and 4 levels; the last one is searched
-   * - Search
-     - coordinates, steps 1/8 to 1/2048 LSB, on the last record
    * - Band filter of each bit
      - second-order CIC decimating by 64, then a second-order Butterworth
        bandpass, 10 to 40 kHz; every second output enters the matrix
